@@ -1,0 +1,101 @@
+* whole: trim search, then checkerboard and inverse written and read at 50 MHz
+.include $ROOT/spice/bitcell.spice
+.include $ROOT/spice/timing_control.spice
+.include $ROOT/spice/replica_column.spice
+.include $ROOT/spice/bitslice.spice
+.include $ROOT/spice/issar.spice
+.include $ROOT/benches/issar_cores.ic
+
+Vdd vdd 0 {vdd}
+Vmacro vdd vddm 0
+Vbuf vbuf 0 {vdd}
+
+* bench clock and reset, made digital for the sequencer
+Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Vrst rst_src 0 pwl(0 0 45n 0 45.1n {vdd})
+aclk [clk_src rst_src q0 q1 q2 q3 q4 q5 q6 q7] [dclk drst dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7] to_digital
+.model to_digital adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=10p fall_delay=10p
+
+* trim search and test sequencer (Icarus); the first node of a vector is its top bit
+aseq [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
++ [dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
++ sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/whole_sequencer"] delay=10p
+
+aout [dclk dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
++ [clk_b ce_b we_b a4_b a3_b a2_b a1_b a0_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b trim2_b trim1_b trim0_b
++ test_read finished pass done fail] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p input_load=1e-15
+
+* macro pins through kit buffers at the corner's supply
+Xbclk clk_b 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
+Xbce ce_b 0 0 vbuf vbuf ce sky130_fd_sc_hd__buf_2
+Xbwe we_b 0 0 vbuf vbuf we sky130_fd_sc_hd__buf_2
+Xba0 a0_b 0 0 vbuf vbuf a0 sky130_fd_sc_hd__buf_2
+Xba1 a1_b 0 0 vbuf vbuf a1 sky130_fd_sc_hd__buf_2
+Xba2 a2_b 0 0 vbuf vbuf a2 sky130_fd_sc_hd__buf_2
+Xba3 a3_b 0 0 vbuf vbuf a3 sky130_fd_sc_hd__buf_2
+Xba4 a4_b 0 0 vbuf vbuf a4 sky130_fd_sc_hd__buf_2
+Xbd0 d0_b 0 0 vbuf vbuf d0 sky130_fd_sc_hd__buf_2
+Xbd1 d1_b 0 0 vbuf vbuf d1 sky130_fd_sc_hd__buf_2
+Xbd2 d2_b 0 0 vbuf vbuf d2 sky130_fd_sc_hd__buf_2
+Xbd3 d3_b 0 0 vbuf vbuf d3 sky130_fd_sc_hd__buf_2
+Xbd4 d4_b 0 0 vbuf vbuf d4 sky130_fd_sc_hd__buf_2
+Xbd5 d5_b 0 0 vbuf vbuf d5 sky130_fd_sc_hd__buf_2
+Xbd6 d6_b 0 0 vbuf vbuf d6 sky130_fd_sc_hd__buf_2
+Xbd7 d7_b 0 0 vbuf vbuf d7 sky130_fd_sc_hd__buf_2
+Xbt0 trim0_b 0 0 vbuf vbuf trim0 sky130_fd_sc_hd__buf_2
+Xbt1 trim1_b 0 0 vbuf vbuf trim1 sky130_fd_sc_hd__buf_2
+Xbt2 trim2_b 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
+
+* macro
+Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2
++ q0 q1 q2 q3 q4 q5 q6 q7 vddm 0 issar
+
+* each Q drives a kit inverter and 10 fF of wire
+Xqload0 q0 0 0 vbuf vbuf qn0 sky130_fd_sc_hd__inv_1
+Cq0 q0 0 10f
+Xqload1 q1 0 0 vbuf vbuf qn1 sky130_fd_sc_hd__inv_1
+Cq1 q1 0 10f
+Xqload2 q2 0 0 vbuf vbuf qn2 sky130_fd_sc_hd__inv_1
+Cq2 q2 0 10f
+Xqload3 q3 0 0 vbuf vbuf qn3 sky130_fd_sc_hd__inv_1
+Cq3 q3 0 10f
+Xqload4 q4 0 0 vbuf vbuf qn4 sky130_fd_sc_hd__inv_1
+Cq4 q4 0 10f
+Xqload5 q5 0 0 vbuf vbuf qn5 sky130_fd_sc_hd__inv_1
+Cq5 q5 0 10f
+Xqload6 q6 0 0 vbuf vbuf qn6 sky130_fd_sc_hd__inv_1
+Cq6 q6 0 10f
+Xqload7 q7 0 0 vbuf vbuf qn7 sky130_fd_sc_hd__inv_1
+Cq7 q7 0 10f
+
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xissar.sae_7)
++ v(xissar.sbl0) v(xissar.sblb0) v(xissar.sbl1) v(xissar.sblb1) v(xissar.sbl2) v(xissar.sblb2) v(xissar.sbl3) v(xissar.sblb3) v(xissar.sbl4) v(xissar.sblb4) v(xissar.sbl5) v(xissar.sblb5) v(xissar.sbl6) v(xissar.sblb6) v(xissar.sbl7) v(xissar.sblb7)
++ v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
+
+.control
+set num_threads=1
+tran 20p 860n 0 50p
+let sae = v(xissar.sae_7)
+let sbl0 = v(xissar.sbl0)
+let sblb0 = v(xissar.sblb0)
+let sbl1 = v(xissar.sbl1)
+let sblb1 = v(xissar.sblb1)
+let sbl2 = v(xissar.sbl2)
+let sblb2 = v(xissar.sblb2)
+let sbl3 = v(xissar.sbl3)
+let sblb3 = v(xissar.sblb3)
+let sbl4 = v(xissar.sbl4)
+let sblb4 = v(xissar.sblb4)
+let sbl5 = v(xissar.sbl5)
+let sblb5 = v(xissar.sblb5)
+let sbl6 = v(xissar.sbl6)
+let sblb6 = v(xissar.sblb6)
+let sbl7 = v(xissar.sbl7)
+let sblb7 = v(xissar.sblb7)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7 v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
+.endc
+.end

@@ -1,0 +1,98 @@
+`timescale 1ns/1ps
+
+// Trim search, then the test sequence on its user side.
+module whole_sequencer (
+    input  wire [9:0]  in,
+    output wire [22:0] out
+);
+
+    `include "test_sequence.svh"
+
+    wire       clk   = in[9];
+    wire       rst_n = in[8];
+    wire [7:0] q     = in[7:0];
+
+    wire       ce;
+    wire       we;
+    wire [4:0] addr;
+    wire [7:0] din;
+    wire [2:0] trim;
+    wire       done;
+    wire       fail;
+
+    logic       user_ce;
+    logic       user_we;
+    logic [4:0] user_addr;
+    logic [7:0] user_din;
+
+    logic [5:0]  step;
+    logic [13:0] operation;
+    logic [7:0]  expected;
+    logic [4:0]  good_reads;
+    logic        read_ok;
+    logic        test_read;
+    logic        finished;
+    logic        passed;
+
+    trim_search search (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .q         (q),
+        .user_ce   (user_ce),
+        .user_we   (user_we),
+        .user_addr (user_addr),
+        .user_din  (user_din),
+        .ce        (ce),
+        .we        (we),
+        .addr      (addr),
+        .din       (din),
+        .trim      (trim),
+        .done      (done),
+        .fail      (fail)
+    );
+
+    assign operation = test_step(step[4:0]);
+    assign read_ok   = test_read && q == expected;
+
+    // Same edges as the search: launch on the falling edge and compare the
+    // read launched one edge earlier. The test starts one idle cycle after
+    // done, because done rises on the edge at which we first look at it.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step         <= 6'd0;
+            expected     <= 8'h00;
+            good_reads   <= 5'd0;
+            test_read    <= 1'b0;
+            finished     <= 1'b0;
+            passed       <= 1'b0;
+            user_ce      <= 1'b0;
+            user_we      <= 1'b0;
+            user_addr    <= 5'd0;
+            user_din     <= 8'h00;
+        end else begin
+            if (read_ok)
+                good_reads <= good_reads + 5'd1;
+
+            if (done && step < TEST_STEPS) begin
+                step         <= step + 6'd1;
+                user_ce      <= 1'b1;
+                user_we      <= operation[13];
+                user_addr    <= operation[12:8];
+                user_din     <= operation[13] ? operation[7:0] : 8'h00;
+                test_read    <= !operation[13];
+                expected     <= operation[7:0];
+            end else begin
+                user_ce      <= 1'b0;
+                user_we      <= 1'b0;
+                    test_read    <= 1'b0;
+                if (step == TEST_STEPS && !finished) begin
+                    finished <= 1'b1;
+                    passed   <= done && !fail && good_reads + read_ok == TEST_READS;
+                end
+            end
+        end
+    end
+
+    assign out = {ce, we, addr, din, trim, test_read, finished, passed, done, fail};
+
+endmodule
