@@ -33,7 +33,7 @@ Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 Rwl0 wld0 wl0 100
 Cwl0a wld0 0 5f
 Cwl0b wl0 0 5f
-Crbl rbl 0 {crbl}
+Crbl rbl 0 10f
 Cbl bl 0 5f
 Cblb blb 0 5f
 
@@ -165,5 +165,4 @@ echo "split_code4_mv = $&f"
 let f = split[7]
 echo "split_code7_mv = $&f"
 .endc
-.param crbl=10f
 .end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work by hand arithmetic from the
+kit's models, Liberty and technology file, without simulation. Every case
+below was shown with a concrete failing example and the plan was corrected.
+The last column names the test or run that covers the case. "Corners"
+marks a case whose cover needs the corner runs of the whole circuit or the
+extracted slice, which are not built yet and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sense-enable path (detector, SAE latch, two-stage driver) adds
+       200 to 330 ps after the replica trips. A replica wordline that leads
+       the row wordline by one stage leaves a split of over 250 mV at every
+       code.
+     - Serious
+     - The replica wordline enable (RWLEN) leaves the internal clock ahead
+       of WLEN, and WLEN is delayed by a copy of the fire path built of the
+       same gate types, so the lead tracks the fire delay.
+     - Replica bench at tt: the split of every code on a copy of a row
+       bitline and the row-wordline-to-SAE delay. Corners: the replica
+       bench at fs and whole.split_mv at every corner.
+   * - R2
+     - The trim span measured from the replica wordline includes the fire
+       delay and gives only 17 % below the mid code.
+     - Serious
+     - The sense-enable delay is measured from the selected row wordline at
+       VDD/2 to SAE at VDD/2 at bit 7, and the code table is re-spaced
+       (code 4 at 200 to 280 mV, code 7 over 400 mV).
+     - Replica bench at tt, rows trim_span_minus, trim_span_plus and
+       trim_monotonic. The planted decode slip fails trim_monotonic.
+   * - R3
+     - A write ends on the clock edge that launches the next inputs, so the
+       driver writes the next word into the old row, a new row's NAND3 can
+       open while WLEN is high, and a rising CE can cut a runt clock.
+     - Serious
+     - A, D and WE pass through latches that are open only while precharge
+       is on. CE has its own latch, open while CLK is low.
+     - The back-to-back write of a word and its complement to rows 0 and 5
+       of one column, kept in the test sequence under tests/cases and run
+       in the whole bench at tt. Corners: the same case at ss and at ff,
+       -40 C, 1.98 V, with WL0 and D at the driver probed.
+   * - R4
+     - The first read of the inverse pass expects the word that Q already
+       holds, so no output toggles and the access measure finds nothing.
+     - Serious
+     - Every read expects the complement of the read before it across the
+       search-to-test and pass boundaries (the inverse pass runs in
+       reverse order). A test read with no Q crossing fails the run.
+     - The sequencer's own Icarus test (tests/rtl), and the whole bench's
+       post, whose tests include a read with no crossing.
+   * - R5
+     - The bitline is 12 to 16 fF, not 25 fF, so at 30 to 60 uA the split
+       window of 80 to 250 mV is under 60 ps wide.
+     - Serious
+     - Bitline budgeted at 12 to 16 fF and a cell read current of 15 to
+       30 uA (long access devices), which also raises the read SNM.
+     - Replica bench splits at codes 0 and 1. Corners: the extracted
+       slice's bitline capacitance against the estimate.
+   * - R6
+     - The whole run can take 10 to 35 minutes a corner, over a bench's
+       default limit, and a 1 ps step would take hours.
+     - Serious
+     - The whole bench sets minutes = 60, keeps its step at 20 ps and tmax
+       at 50 ps, and saves only the nodes it measures.
+     - The CPU time of the whole bench at tt, recorded in the README.
+   * - R7
+     - The split scales with the supply, so a code 1 split of 90 mV at tt
+       falls under 80 mV at 1.62 V.
+     - Minor
+     - Code 1 is aimed at 130 to 160 mV at tt.
+     - Replica bench at tt. Corners: the replica bench at sf.
+   * - R8
+     - With no mismatch and no noise, cores left to the operating point
+       settle at mid-rail and draw about 256 uA of crowbar current.
+     - Minor
+     - Every core is set by .ic to the checkerboard and settles before the
+       current is averaged.
+     - Leakage bench, printing the smallest abs(Q - QB) beside standby_ua.
+   * - R9
+     - Minimum-length pull-ups leak tens of nA each at ff and 85 C, 2.6 to
+       15 uA for the array.
+     - Minor
+     - Pull-ups of 1 um length in the core.
+     - Leakage bench at ff (stretch row standby_leakage).
+   * - R10
+     - Bitline restore and the eight Q drivers switching together were
+       under-allotted by about 0.35 pJ.
+     - Minor
+     - Energy allocations restated within the 4 pJ.
+     - Whole bench, printing the largest bitline swing beside
+       read_energy_pj.
+   * - D1
+     - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a
+       row predecoder wired to the wrong address pair passes every whole
+       run while twelve rows can never be reached.
+     - Serious
+     - A decoder bench steps all 16 addresses and fails unless the
+       addressed wordline, and no other, rises.
+     - Row decoder_one_hot of the project's configuration, and the planted
+       fault that miswires the upper predecoder, which it catches.

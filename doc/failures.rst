@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the
+schematic, in the bench and corner named.
+
+Sense amplifier offset over its limit
+-------------------------------------
+The first StrongARM had small input devices, and the sa_offset bench at tt
+gave an offset sigma near 30 mV over the 30 fixed-seed samples, twice the
+specification's 15 mV. The input pair's threshold mismatch scales as one
+over the root of its area, so the pair is now 2.8 um by 0.36 um (about
+1 um2 a device). The same bench now gives 11.3 mV at tt.
+
+Hysteresis from the output latch
+--------------------------------
+The NAND SR output latch first took its inputs straight from the StrongARM
+outputs OA and OB. The latch state then loaded one side more than the other,
+which showed in the sa_offset bench as about 7 mV of hysteresis between
+reads of opposite data. Two small inverters now buffer each side, so OA and
+OB see the same load whatever the latch holds.
+
+Write driver outputs left floating
+----------------------------------
+With WEN low, both write-driver outputs floated. In the column bench the
+falling WEN coupled the low side of the last write below ground. Two small
+pfets gated by WEN now hold both outputs at VDD between writes.
+
+Replica wordline lead
+---------------------
+The replica wordline is meant to lead the row wordline by the time the fire
+path takes (detector, SAE latch, two-stage driver), so that the code sets
+the split alone. With WLEN built as an exact copy of that path, the replica
+bench at tt gave splits of 111, 191, 324 and 941 mV at codes 0, 1, 4 and 7,
+against targets of 40 to 70, 130 to 160, 200 to 280 and over 400 mV. The
+copy is faster than the real fire path, because the detector and the SAE
+latch see slow edges from the replica bitline and carry the SAE wire. Two
+more inverters in the copy overshot (23, 102, 235 and 917 mV). The first
+stage of the copy now has a longer nfet, which sets the lead finely.
