@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the
-schematic, in the bench and corner named.
+Each note gives what failed, its cause and the fix. Every figure is from
+the schematic, in the bench and corner named.
 
 Sense amplifier offset over its limit
 -------------------------------------
@@ -36,4 +36,7 @@ against targets of 40 to 70, 130 to 160, 200 to 280 and over 400 mV. The
 copy is faster than the real fire path, because the detector and the SAE
 latch see slow edges from the replica bitline and carry the SAE wire. Two
 more inverters in the copy overshot (23, 102, 235 and 917 mV). The first
-stage of the copy now has a longer nfet, which sets the lead finely.
+stage of the copy now has a 0.35 um nfet, which slows its falling edge just
+enough. `signoff sim signoff/issar.toml replica --corner tt` now gives
+61.6, 141.4, 274.5 and 928 mV, all inside their targets, with a
+sense-enable span of 45.1 % below and 183 % above code 4.
