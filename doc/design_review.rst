@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by hand arithmetic from the
 kit's models, Liberty and technology file, without simulation. Every case
 below was shown with a concrete failing example and the plan was corrected.
-The last column names the test or run that covers the case. "Corners"
-marks a case whose cover needs the corner runs of the whole circuit or the
-extracted slice, which are not built yet and stand on the pending list.
+The last column names the test or run that covers the case, with what it
+gave where it has run (schematic figures). "Still open" marks a cover that
+needs a run or a part not built yet, which stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,11 @@ extracted slice, which are not built yet and stand on the pending list.
        of WLEN, and WLEN is delayed by a copy of the fire path built of the
        same gate types, so the lead tracks the fire delay.
      - Replica bench at tt: the split of every code on a copy of a row
-       bitline and the row-wordline-to-SAE delay. Corners: the replica
-       bench at fs and whole.split_mv at every corner.
+       bitline and the row-wordline-to-SAE delay (61.6, 141.4, 274.5 and
+       928 mV at codes 0, 1, 4 and 7). The replica bench at fs (35.7,
+       110.0, 220.9 and 849.1 mV) and row bitline_split of the whole bench
+       at every corner, which holds at tt, ss, sf and fs and misses at ff
+       (64.8 mV, on the pending list).
    * - R2
      - The trim span measured from the replica wordline includes the fire
        delay and gives only 17 % below the mid code.
@@ -47,8 +50,9 @@ extracted slice, which are not built yet and stand on the pending list.
        is on. CE has its own latch, open while CLK is low.
      - The back-to-back write of a word and its complement to rows 0 and 5
        of one column, kept in the test sequence under tests/cases and run
-       in the whole bench at tt. Corners: the same case at ss and at ff,
-       -40 C, 1.98 V, with WL0 and D at the driver probed.
+       in the whole bench, which passes at all five corners. Still open:
+       the case at ff, -40 C, 1.98 V, with WL0 and D at the driver
+       probed.
    * - R4
      - The first read of the inverse pass expects the word that Q already
        holds, so no output toggles and the access measure finds nothing.
@@ -64,7 +68,7 @@ extracted slice, which are not built yet and stand on the pending list.
      - Serious
      - Bitline budgeted at 12 to 16 fF and a cell read current of 15 to
        30 uA (long access devices), which also raises the read SNM.
-     - Replica bench splits at codes 0 and 1. Corners: the extracted
+     - Replica bench splits at codes 0 and 1. Still open: the extracted
        slice's bitline capacitance against the estimate.
    * - R6
      - The whole run can take 10 to 35 minutes a corner, over a bench's
@@ -72,13 +76,15 @@ extracted slice, which are not built yet and stand on the pending list.
      - Serious
      - The whole bench sets minutes = 60, keeps its step at 20 ps and tmax
        at 50 ps, and saves only the nodes it measures.
-     - The CPU time of the whole bench at tt, recorded in the README.
+     - The CPU time of the whole bench at tt, recorded in the README
+       (2,470 s on one thread).
    * - R7
      - The split scales with the supply, so a code 1 split of 90 mV at tt
        falls under 80 mV at 1.62 V.
      - Minor
      - Code 1 is aimed at 130 to 160 mV at tt.
-     - Replica bench at tt. Corners: the replica bench at sf.
+     - Replica bench at tt (141.4 mV at code 1) and at sf (193.4 mV at
+       code 1, 1.62 V).
    * - R8
      - With no mismatch and no noise, cores left to the operating point
        settle at mid-rail and draw about 256 uA of crowbar current.
@@ -91,14 +97,16 @@ extracted slice, which are not built yet and stand on the pending list.
        15 uA for the array.
      - Minor
      - Pull-ups of 1 um length in the core.
-     - Leakage bench at ff (stretch row standby_leakage).
+     - Leakage bench at ff, stretch row standby_leakage, which misses
+       (on the pending list).
    * - R10
      - Bitline restore and the eight Q drivers switching together were
        under-allotted by about 0.35 pJ.
      - Minor
      - Energy allocations restated within the 4 pJ.
      - Whole bench, printing the largest bitline swing beside
-       read_energy_pj.
+       read_energy_pj. The swing is 950 to 965 mV at tt and read_energy
+       misses (on the pending list).
    * - D1
      - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a
        row predecoder wired to the wrong address pair passes every whole

@@ -40,3 +40,29 @@ stage of the copy now has a 0.35 um nfet, which slows its falling edge just
 enough. `signoff sim signoff/issar.toml replica --corner tt` now gives
 61.6, 141.4, 274.5 and 928 mV, all inside their targets, with a
 sense-enable span of 45.1 % below and 183 % above code 4.
+
+Read energy over its limit (open)
+---------------------------------
+`signoff sim signoff/issar.toml whole --corner tt` gives 5.98 to 6.94 pJ a
+test read against the specification's 4 pJ. A one-off copy of that run's
+deck, not kept in the repository, stopped at 200 ns and with each block on
+its own 0 V supply branch, split the charge of a search read at tt as: timing control 1.9 to 2.0 pJ, row decoder with its
+wordline 1.7 to 1.9 pJ, the eight sense amplifiers with their Q drivers 1.2
+to 1.5 pJ, replica column 1.0 pJ, precharge 0.5 pJ, input latches 0.1 pJ.
+The architecture's allocation is 0.8, 0.6, 1.2, 0.1 and 0.4 pJ. The causes
+are the wide pfets of the clock, replica and fire-path copy stages
+(5 to 6 um) and the load of 32 long access devices on every wordline and
+the drivers sized for it. The fix, still to be made, starts with the
+replica column and the timing control. The row stays on the pending list.
+
+Bitline split low at the fast corner (open)
+-------------------------------------------
+The whole bench holds code 1 at every corner. Its split at sense-enable is
+96.7 to 122.7 mV at tt, 153.9 to 172.2 mV at ss, 136.0 to 175.1 mV at sf and
+85.4 to 93.5 mV at fs, but 64.8 to 74.6 mV at ff against 80 mV. The search
+keeps the first passing code plus one, and at ff the first passing code is
+0 with code 1 one step above it; the ratio between the ss and ff splits at
+code 1 is about 2.4, inside the 3.1 of the 80 to 250 mV window. The fix,
+still to be made, raises the code 1 split by about a quarter, through the
+replica lead or the code table, without taking ss over 250 mV. The row stays
+on the pending list.
