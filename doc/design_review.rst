@@ -25,7 +25,7 @@ needs a run or a part not built yet, which stands on the pending list.
      - Serious
      - The replica wordline enable (RWLEN) leaves the internal clock ahead
        of WLEN, and WLEN is delayed by a copy of the fire path built of the
-       same gate types, so the lead tracks the fire delay.
+       same gate types, so the head start tracks the fire delay.
      - Replica bench at tt: the split of every code on a copy of a row
        bitline and the row-wordline-to-SAE delay (61.6, 141.4, 274.5 and
        928 mV at codes 0, 1, 4 and 7). The replica bench at fs (35.7,
