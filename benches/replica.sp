@@ -29,13 +29,48 @@ Xtc clk ce we_l a4_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rse
 Xdec a0 a1 a2 a3 wlen wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15 vdd 0 row_decoder
 Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 
-* estimated wires: as placed in the top level
+* estimated wires: as placed in the top level (spice/issar.spice)
 Rwl0 wld0 wl0 100
 Cwl0a wld0 0 5f
 Cwl0b wl0 0 5f
 Crbl rbl 0 10f
 Cbl bl 0 5f
 Cblb blb 0 5f
+Cwlen wlen 0 10f
+
+* PRE_B wire across the eight slices, with the two precharges of each slice;
+* the idle columns' bitlines are held at VDD, only their gates load PRE_B
+Rpre0 pre_b pre0 25
+Cpre0 pre0 0 3f
+Rpre1 pre0 pre1 25
+Cpre1 pre1 0 3f
+Rpre2 pre1 pre2 25
+Cpre2 pre2 0 3f
+Rpre3 pre2 pre3 25
+Cpre3 pre3 0 3f
+Rpre4 pre3 pre4 25
+Cpre4 pre4 0 3f
+Rpre5 pre4 pre5 25
+Cpre5 pre5 0 3f
+Rpre6 pre5 pre6 25
+Cpre6 pre6 0 3f
+Rpre7 pre6 pre7 25
+Cpre7 pre7 0 3f
+Xpl0a vdd vdd pre0 vdd 0 precharge
+Xpl0b vdd vdd pre0 vdd 0 precharge
+Xpl1a vdd vdd pre1 vdd 0 precharge
+Xpl1b vdd vdd pre1 vdd 0 precharge
+Xpl2a vdd vdd pre2 vdd 0 precharge
+Xpl2b vdd vdd pre2 vdd 0 precharge
+Xpl3a vdd vdd pre3 vdd 0 precharge
+Xpl3b vdd vdd pre3 vdd 0 precharge
+Xpl4a vdd vdd pre4 vdd 0 precharge
+Xpl4b vdd vdd pre4 vdd 0 precharge
+Xpl5a vdd vdd pre5 vdd 0 precharge
+Xpl5b vdd vdd pre5 vdd 0 precharge
+Xpl6a vdd vdd pre6 vdd 0 precharge
+Xpl6b vdd vdd pre6 vdd 0 precharge
+Xpl7b vdd vdd pre7 vdd 0 precharge
 
 * SAE wire across the eight slices, sense amplifiers along it
 Rsae0 sae sae0 25
@@ -66,7 +101,7 @@ Xqload q7 0 0 vbuf vbuf q7n sky130_fd_sc_hd__inv_1
 Cq7 q7 0 10f
 
 * copy of a row bitline pair: row 0 reads a 0 onto BL
-Xpre bl blb pre_b vdd 0 precharge
+Xpre bl blb pre7 vdd 0 precharge
 Xmux bl blb vdd vdd sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 vdd 0 column_mux
 Xwd 0 wen wbl wblb vdd 0 write_driver
 Xc0 bl blb wl0 cq0 cqb0 vdd 0 bitcell

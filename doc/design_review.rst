@@ -27,9 +27,9 @@ needs a run or a part not built yet, which stands on the pending list.
        of WLEN, and WLEN is delayed by a copy of the fire path built of the
        same gate types, so the head start tracks the fire delay.
      - Replica bench at tt: the split of every code on a copy of a row
-       bitline and the row-wordline-to-SAE delay (61.6, 141.4, 274.5 and
-       928 mV at codes 0, 1, 4 and 7). The replica bench at fs (35.7,
-       110.0, 220.9 and 849.1 mV) and row bitline_split of the whole bench
+       bitline and the row-wordline-to-SAE delay (41.5, 117.8, 252.4 and
+       914.3 mV at codes 0, 1, 4 and 7). The replica bench at fs (22.7,
+       94.4, 205.6 and 833.0 mV) and row bitline_split of the whole bench
        at every corner, which holds at tt, ss, sf and fs and misses at ff
        (64.8 mV, on the pending list).
    * - R2
@@ -83,8 +83,9 @@ needs a run or a part not built yet, which stands on the pending list.
        falls under 80 mV at 1.62 V.
      - Minor
      - Code 1 is aimed at 130 to 160 mV at tt.
-     - Replica bench at tt (141.4 mV at code 1) and at sf (193.4 mV at
-       code 1, 1.62 V).
+     - Replica bench at tt (117.8 mV at code 1, under the aim) and at sf
+       (159.8 mV at code 1, 1.62 V). Still open, with row bitline_split at
+       ff.
    * - R8
      - With no mismatch and no noise, cores left to the operating point
        settle at mid-rail and draw about 256 uA of crowbar current.

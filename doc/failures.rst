@@ -41,6 +41,14 @@ enough. `signoff sim signoff/issar.toml replica --corner tt` now gives
 61.6, 141.4, 274.5 and 928 mV, all inside their targets, with a
 sense-enable span of 45.1 % below and 183 % above code 4.
 
+That bench then left PRE_B with only two precharges and WLEN without its
+wire, so precharge let go and the row wordline rose sooner than in the top
+level. With PRE_B carrying the sixteen precharges and the wire of the top
+level, and WLEN its 10 fF, the same command gives 41.5, 117.8, 252.4 and
+914.3 mV and spans of 47.0 % and 190.9 %. Code 1 is now under its 130 to
+160 mV target, in line with the 96.7 to 122.7 mV that the whole bench gives
+at tt; the fix of the low split at the fast corner below takes it up.
+
 Read energy over its limit (open)
 ---------------------------------
 `signoff sim signoff/issar.toml whole --corner tt` gives 5.98 to 6.94 pJ a

@@ -50,7 +50,10 @@ nothing.
 | Q0 to Q7 | out | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-CE, WE, A and D must be stable from 1 ns before CLK rises until CLK falls.
+CE, WE, A and D must be held from before CLK rises until CLK falls. The
+whole bench changes them on the falling clock edge, 10 ns ahead of the
+rising one; the shortest set-up time has not been measured yet and stands
+on signoff/pending.
 
 ## Trim
 
@@ -80,8 +83,8 @@ decks, logs and spec/table.md under build/signoff/issar.sim.BENCH.
 | read_access | at most 4.5 ns, every corner | met: worst 1.90 ns at ss; 1.33 tt, 1.04 ff, 1.62 sf, 1.71 fs | W at each corner |
 | bitline_split | 80 to 250 mV, every corner | **missed at ff**: 64.8 mV; lowest 96.7 tt, 153.9 ss, 136.0 sf, 85.4 fs; highest 175.1 (sf) | W at each corner |
 | read_energy | at most 4 pJ at tt | **missed**: 6.94 pJ | W at tt |
-| trim_span_minus | at least 30 % at tt | met: 45.1 % | R at tt |
-| trim_span_plus | at least 30 % at tt | met: 183.0 % | R at tt |
+| trim_span_minus | at least 30 % at tt | met: 47.0 % | R at tt |
+| trim_span_plus | at least 30 % at tt | met: 190.9 % | R at tt |
 | trim_monotonic | delay rises with every code at tt | met | R at tt |
 | sense_offset_sigma | sigma at most 15 mV, 30 samples | met: 11.3 tt, 10.0 ss, 12.3 ff, 10.1 sf, 11.3 fs | S at each corner |
 | read_snm | at least 150 mV, every corner | met: lowest 435 mV at sf; 538 tt, 489 ss, 526 ff, 522 fs | N at each corner |
