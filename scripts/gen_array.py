@@ -52,11 +52,11 @@ def slice_ports():
 def bitslice():
     out = [HEADER + "* bitslice: one output bit, its two columns' access devices and periphery",
            wrap([".subckt", "bitslice"] + slice_ports()), ""]
-    out.append("* access devices, 16 a bitline: w=0.42 l=2.0 sets the 15 to 30 uA read current")
+    out.append("* access devices, 16 a bitline: w=0.42 l=0.5, as in the bitcell")
     for r in range(ROWS):
         for c in range(2):
-            out.append(f"XMA{r}_{c} BL{c} WL{r} CQ{r}_{c} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 {junction(0.42)}")
-            out.append(f"XMB{r}_{c} BLB{c} WL{r} CQB{r}_{c} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 {junction(0.42)}")
+            out.append(f"XMA{r}_{c} BL{c} WL{r} CQ{r}_{c} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 {junction(0.42)}")
+            out.append(f"XMB{r}_{c} BLB{c} WL{r} CQB{r}_{c} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 {junction(0.42)}")
     out += ["", "* periphery",
             "Xpre0 BL0 BLB0 PRE_B VDD VSS precharge",
             "Xpre1 BL1 BLB1 PRE_B VDD VSS precharge",
