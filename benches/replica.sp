@@ -4,16 +4,23 @@
 .include $ROOT/spice/replica_column.spice
 
 .param code=0
-Vdd vdd 0 {vdd}
-Vbuf vbuf 0 {vdd}
+.param search_margin=0
+Vdd vdd 0 pwl(0 0 1n {vdd})
+Vbuf vbuf 0 pwl(0 0 1n {vdd})
 
-* inputs through kit buffers
-Vclk clk_in 0 pulse(0 {vdd} 2n 100p 100p 10n 20n)
+* Two reads a code and margin setting, 6 ns cycles: row 0 (a 0 on BL) at 3 ns, then row 1 (a 1 on
+* BL) at 9 ns. A0 changes on the falling edge, as the controller launches it.
+Vclk clk_in 0 pulse(0 {vdd} 3n 100p 100p 2.9n 6n)
+Va0 a0_in 0 pwl(0 0 6n 0 6.1n {vdd})
 Xbclk clk_in 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
 Xbce vbuf 0 0 vbuf vbuf ce sky130_fd_sc_hd__buf_2
 Xbwe 0 0 0 vbuf vbuf we_l sky130_fd_sc_hd__buf_2
+Vmg mg_in 0 {vdd*search_margin}
+Xbmg mg_in 0 0 vbuf vbuf margin_l sky130_fd_sc_hd__buf_2
+* D carries the expected bit, as the search drives it on its reads
+Xbd a0_in 0 0 vbuf vbuf d sky130_fd_sc_hd__buf_2
 Xba4 0 0 0 vbuf vbuf a4_l sky130_fd_sc_hd__buf_2
-Xba0 0 0 0 vbuf vbuf a0 sky130_fd_sc_hd__buf_2
+Xba0 a0_in 0 0 vbuf vbuf a0 sky130_fd_sc_hd__buf_2
 Xba1 0 0 0 vbuf vbuf a1 sky130_fd_sc_hd__buf_2
 Xba2 0 0 0 vbuf vbuf a2 sky130_fd_sc_hd__buf_2
 Xba3 0 0 0 vbuf vbuf a3 sky130_fd_sc_hd__buf_2
@@ -24,22 +31,25 @@ Xbt0 t0_in 0 0 vbuf vbuf trim0 sky130_fd_sc_hd__buf_2
 Xbt1 t1_in 0 0 vbuf vbuf trim1 sky130_fd_sc_hd__buf_2
 Xbt2 t2_in 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
 
-* control
-Xtc clk ce we_l a4_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b wsel0 wsel1 vdd 0 timing_control
+* control, decoder and replica
+Xtc clk ce we_l a4_l margin_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b wsel0 wsel1 mrg vdd 0 timing_control
 Xdec a0 a1 a2 a3 wlen wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15 vdd 0 row_decoder
 Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 
-* estimated wires: as placed in the top level (spice/issar.spice)
+* estimated wires, as placed in the top level (spice/issar.spice)
 Rwl0 wld0 wl0 100
 Cwl0a wld0 0 5f
 Cwl0b wl0 0 5f
-Crbl rbl 0 10f
+Rwl1 wld1 wl1 100
+Cwl1a wld1 0 5f
+Cwl1b wl1 0 5f
+Crbl rbl 0 5f
 Cbl bl 0 5f
 Cblb blb 0 5f
 Cwlen wlen 0 10f
 
-* PRE_B wire across the eight slices, with the two precharges of each slice;
-* the idle columns' bitlines are held at VDD, only their gates load PRE_B
+* PRE_B, SAE and RSEL0_B wires across the eight slices, with their loads; idle
+* columns sit on precharged bitlines, so only their gates load the wires
 Rpre0 pre_b pre0 25
 Cpre0 pre0 0 3f
 Rpre1 pre0 pre1 25
@@ -72,7 +82,6 @@ Xpl6a vdd vdd pre6 vdd 0 precharge
 Xpl6b vdd vdd pre6 vdd 0 precharge
 Xpl7b vdd vdd pre7 vdd 0 precharge
 
-* SAE wire across the eight slices, sense amplifiers along it
 Rsae0 sae sae0 25
 Csae0 sae0 0 2.5f
 Rsae1 sae0 sae1 25
@@ -100,12 +109,61 @@ Xsa7 sbl sblb sae7 q7 vdd 0 sense_amp
 Xqload q7 0 0 vbuf vbuf q7n sky130_fd_sc_hd__inv_1
 Cq7 q7 0 10f
 
-* copy of a row bitline pair: row 0 reads a 0 onto BL
+Rmg0 mrg mg0 25
+Cmg0 mg0 0 2f
+Rmg1 mg0 mg1 25
+Cmg1 mg1 0 2f
+Rmg2 mg1 mg2 25
+Cmg2 mg2 0 2f
+Rmg3 mg2 mg3 25
+Cmg3 mg3 0 2f
+Rmg4 mg3 mg4 25
+Cmg4 mg4 0 2f
+Rmg5 mg4 mg5 25
+Cmg5 mg5 0 2f
+Rmg6 mg5 mg6 25
+Cmg6 mg6 0 2f
+Rmg7 mg6 mg7 25
+Cmg7 mg7 0 2f
+Xmgl0 0 mg0 vdd vdd vdd 0 margin
+Xmgl1 0 mg1 vdd vdd vdd 0 margin
+Xmgl2 0 mg2 vdd vdd vdd 0 margin
+Xmgl3 0 mg3 vdd vdd vdd 0 margin
+Xmgl4 0 mg4 vdd vdd vdd 0 margin
+Xmgl5 0 mg5 vdd vdd vdd 0 margin
+Xmgl6 0 mg6 vdd vdd vdd 0 margin
+Xmg d mg7 sbl sblb vdd 0 margin
+
+Rrs0 rsel0_b rs0 25
+Crs0 rs0 0 2f
+Rrs1 rs0 rs1 25
+Crs1 rs1 0 2f
+Rrs2 rs1 rs2 25
+Crs2 rs2 0 2f
+Rrs3 rs2 rs3 25
+Crs3 rs3 0 2f
+Rrs4 rs3 rs4 25
+Crs4 rs4 0 2f
+Rrs5 rs4 rs5 25
+Crs5 rs5 0 2f
+Rrs6 rs5 rs6 25
+Crs6 rs6 0 2f
+Rrs7 rs6 rs7 25
+Crs7 rs7 0 2f
+Xml0 vdd vdd vdd vdd vdd vdd vdd vdd rs0 vdd 0 0 vdd 0 column_mux
+Xml1 vdd vdd vdd vdd vdd vdd vdd vdd rs1 vdd 0 0 vdd 0 column_mux
+Xml2 vdd vdd vdd vdd vdd vdd vdd vdd rs2 vdd 0 0 vdd 0 column_mux
+Xml3 vdd vdd vdd vdd vdd vdd vdd vdd rs3 vdd 0 0 vdd 0 column_mux
+Xml4 vdd vdd vdd vdd vdd vdd vdd vdd rs4 vdd 0 0 vdd 0 column_mux
+Xml5 vdd vdd vdd vdd vdd vdd vdd vdd rs5 vdd 0 0 vdd 0 column_mux
+Xml6 vdd vdd vdd vdd vdd vdd vdd vdd rs6 vdd 0 0 vdd 0 column_mux
+
+* copy of a row bitline pair: row 0 holds a 0 on BL, row 1 a 1
 Xpre bl blb pre7 vdd 0 precharge
-Xmux bl blb vdd vdd sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 vdd 0 column_mux
+Xmux bl blb vdd vdd sbl sblb wbl wblb rs7 rsel1_b wsel0 wsel1 vdd 0 column_mux
 Xwd 0 wen wbl wblb vdd 0 write_driver
 Xc0 bl blb wl0 cq0 cqb0 vdd 0 bitcell
-Xc1 bl blb 0 cq1 cqb1 vdd 0 bitcell
+Xc1 bl blb wl1 cq1 cqb1 vdd 0 bitcell
 Xc2 bl blb 0 cq2 cqb2 vdd 0 bitcell
 Xc3 bl blb 0 cq3 cqb3 vdd 0 bitcell
 Xc4 bl blb 0 cq4 cqb4 vdd 0 bitcell
@@ -120,84 +178,78 @@ Xc12 bl blb 0 cq12 cqb12 vdd 0 bitcell
 Xc13 bl blb 0 cq13 cqb13 vdd 0 bitcell
 Xc14 bl blb 0 cq14 cqb14 vdd 0 bitcell
 Xc15 bl blb 0 cq15 cqb15 vdd 0 bitcell
-* rest of row 0, on precharged bitlines
-Xw1 vdd vdd wl0 wq1 wqb1 vdd 0 bitcell
-Xw2 vdd vdd wl0 wq2 wqb2 vdd 0 bitcell
-Xw3 vdd vdd wl0 wq3 wqb3 vdd 0 bitcell
-Xw4 vdd vdd wl0 wq4 wqb4 vdd 0 bitcell
-Xw5 vdd vdd wl0 wq5 wqb5 vdd 0 bitcell
-Xw6 vdd vdd wl0 wq6 wqb6 vdd 0 bitcell
-Xw7 vdd vdd wl0 wq7 wqb7 vdd 0 bitcell
-Xw8 vdd vdd wl0 wq8 wqb8 vdd 0 bitcell
-Xw9 vdd vdd wl0 wq9 wqb9 vdd 0 bitcell
-Xw10 vdd vdd wl0 wq10 wqb10 vdd 0 bitcell
-Xw11 vdd vdd wl0 wq11 wqb11 vdd 0 bitcell
-Xw12 vdd vdd wl0 wq12 wqb12 vdd 0 bitcell
-Xw13 vdd vdd wl0 wq13 wqb13 vdd 0 bitcell
-Xw14 vdd vdd wl0 wq14 wqb14 vdd 0 bitcell
-Xw15 vdd vdd wl0 wq15 wqb15 vdd 0 bitcell
-.ic v(cq0)=0 v(cqb0)={vdd}
-.ic v(cq1)={vdd} v(cqb1)=0 v(cq2)={vdd} v(cqb2)=0 v(cq3)={vdd} v(cqb3)=0 v(cq4)={vdd} v(cqb4)=0 v(cq5)={vdd} v(cqb5)=0 v(cq6)={vdd} v(cqb6)=0 v(cq7)={vdd} v(cqb7)=0 v(cq8)={vdd} v(cqb8)=0 v(cq9)={vdd} v(cqb9)=0 v(cq10)={vdd} v(cqb10)=0 v(cq11)={vdd} v(cqb11)=0 v(cq12)={vdd} v(cqb12)=0 v(cq13)={vdd} v(cqb13)=0 v(cq14)={vdd} v(cqb14)=0 v(cq15)={vdd} v(cqb15)=0
-.ic v(wq1)=0 v(wqb1)={vdd} v(wq2)=0 v(wqb2)={vdd} v(wq3)=0 v(wqb3)={vdd} v(wq4)=0 v(wqb4)={vdd} v(wq5)=0 v(wqb5)={vdd} v(wq6)=0 v(wqb6)={vdd} v(wq7)=0 v(wqb7)={vdd} v(wq8)=0 v(wqb8)={vdd} v(wq9)=0 v(wqb9)={vdd} v(wq10)=0 v(wqb10)={vdd} v(wq11)=0 v(wqb11)={vdd} v(wq12)=0 v(wqb12)={vdd} v(wq13)=0 v(wqb13)={vdd} v(wq14)=0 v(wqb14)={vdd} v(wq15)=0 v(wqb15)={vdd}
 
-.save v(wl0) v(sae7) v(sbl) v(sblb) v(rbl) v(vdd)
+* the other 15 cells of rows 0 and 1, on precharged bitlines
+Xr0c1 vdd vdd wl0 r0q1 r0qb1 vdd 0 bitcell
+Xr0c2 vdd vdd wl0 r0q2 r0qb2 vdd 0 bitcell
+Xr0c3 vdd vdd wl0 r0q3 r0qb3 vdd 0 bitcell
+Xr0c4 vdd vdd wl0 r0q4 r0qb4 vdd 0 bitcell
+Xr0c5 vdd vdd wl0 r0q5 r0qb5 vdd 0 bitcell
+Xr0c6 vdd vdd wl0 r0q6 r0qb6 vdd 0 bitcell
+Xr0c7 vdd vdd wl0 r0q7 r0qb7 vdd 0 bitcell
+Xr0c8 vdd vdd wl0 r0q8 r0qb8 vdd 0 bitcell
+Xr0c9 vdd vdd wl0 r0q9 r0qb9 vdd 0 bitcell
+Xr0c10 vdd vdd wl0 r0q10 r0qb10 vdd 0 bitcell
+Xr0c11 vdd vdd wl0 r0q11 r0qb11 vdd 0 bitcell
+Xr0c12 vdd vdd wl0 r0q12 r0qb12 vdd 0 bitcell
+Xr0c13 vdd vdd wl0 r0q13 r0qb13 vdd 0 bitcell
+Xr0c14 vdd vdd wl0 r0q14 r0qb14 vdd 0 bitcell
+Xr0c15 vdd vdd wl0 r0q15 r0qb15 vdd 0 bitcell
+Xr1c1 vdd vdd wl1 r1q1 r1qb1 vdd 0 bitcell
+Xr1c2 vdd vdd wl1 r1q2 r1qb2 vdd 0 bitcell
+Xr1c3 vdd vdd wl1 r1q3 r1qb3 vdd 0 bitcell
+Xr1c4 vdd vdd wl1 r1q4 r1qb4 vdd 0 bitcell
+Xr1c5 vdd vdd wl1 r1q5 r1qb5 vdd 0 bitcell
+Xr1c6 vdd vdd wl1 r1q6 r1qb6 vdd 0 bitcell
+Xr1c7 vdd vdd wl1 r1q7 r1qb7 vdd 0 bitcell
+Xr1c8 vdd vdd wl1 r1q8 r1qb8 vdd 0 bitcell
+Xr1c9 vdd vdd wl1 r1q9 r1qb9 vdd 0 bitcell
+Xr1c10 vdd vdd wl1 r1q10 r1qb10 vdd 0 bitcell
+Xr1c11 vdd vdd wl1 r1q11 r1qb11 vdd 0 bitcell
+Xr1c12 vdd vdd wl1 r1q12 r1qb12 vdd 0 bitcell
+Xr1c13 vdd vdd wl1 r1q13 r1qb13 vdd 0 bitcell
+Xr1c14 vdd vdd wl1 r1q14 r1qb14 vdd 0 bitcell
+Xr1c15 vdd vdd wl1 r1q15 r1qb15 vdd 0 bitcell
+
+* Start states: the transient starts from these with uic while the supplies
+* ramp, and the clock stays low until every latch has settled.
+.ic v(cq0)=0 v(cqb0)={vdd} v(cq1)={vdd} v(cqb1)=0
+.ic v(cq2)=0 v(cqb2)={vdd} v(cq3)={vdd} v(cqb3)=0 v(cq4)=0 v(cqb4)={vdd} v(cq5)={vdd} v(cqb5)=0
+.ic v(cq6)=0 v(cqb6)={vdd} v(cq7)={vdd} v(cqb7)=0 v(cq8)=0 v(cqb8)={vdd} v(cq9)={vdd} v(cqb9)=0
+.ic v(cq10)=0 v(cqb10)={vdd} v(cq11)={vdd} v(cqb11)=0 v(cq12)=0 v(cqb12)={vdd} v(cq13)={vdd} v(cqb13)=0
+.ic v(cq14)=0 v(cqb14)={vdd} v(cq15)={vdd} v(cqb15)=0
+.ic v(r0q1)=0 v(r0qb1)={vdd} v(r0q2)=0 v(r0qb2)={vdd} v(r0q3)=0 v(r0qb3)={vdd} v(r0q4)=0 v(r0qb4)={vdd}
+.ic v(r0q5)=0 v(r0qb5)={vdd} v(r0q6)=0 v(r0qb6)={vdd} v(r0q7)=0 v(r0qb7)={vdd} v(r0q8)=0 v(r0qb8)={vdd}
+.ic v(r0q9)=0 v(r0qb9)={vdd} v(r0q10)=0 v(r0qb10)={vdd} v(r0q11)=0 v(r0qb11)={vdd} v(r0q12)=0 v(r0qb12)={vdd}
+.ic v(r0q13)=0 v(r0qb13)={vdd} v(r0q14)=0 v(r0qb14)={vdd} v(r0q15)=0 v(r0qb15)={vdd}
+.ic v(r1q1)={vdd} v(r1qb1)=0 v(r1q2)={vdd} v(r1qb2)=0 v(r1q3)={vdd} v(r1qb3)=0 v(r1q4)={vdd} v(r1qb4)=0
+.ic v(r1q5)={vdd} v(r1qb5)=0 v(r1q6)={vdd} v(r1qb6)=0 v(r1q7)={vdd} v(r1qb7)=0 v(r1q8)={vdd} v(r1qb8)=0
+.ic v(r1q9)={vdd} v(r1qb9)=0 v(r1q10)={vdd} v(r1qb10)=0 v(r1q11)={vdd} v(r1qb11)=0 v(r1q12)={vdd} v(r1qb12)=0
+.ic v(r1q13)={vdd} v(r1qb13)=0 v(r1q14)={vdd} v(r1qb14)=0 v(r1q15)={vdd} v(r1qb15)=0
+.ic v(xsa7.l)={vdd} v(xsa7.lb)=0
+
+.save v(clk) v(wl0) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
 .control
-let delay = vector(8)
-let split = vector(8)
-let bad = 0
-let k = 0
-while k < 8
-  alterparam code = $&k
-  reset
-  tran 5p 5n
-  let half = v(vdd)[0]/2
-  let twl = -1
-  let tsae = -1
-  meas tran twl when v(wl0)=$&half rise=1
-  meas tran tsae when v(sae7)=$&half rise=1
-  if twl < 0 | tsae < twl
-    let bad = 1
+set xtrtol=7
+
+* every code as a plain read, then as a search read with the margin asserted
+let m = 0
+while m < 2
+  alterparam search_margin = $&m
+  let k = 0
+  while k < 8
+    alterparam code = $&k
+    reset
+    tran 2p 12n 0 10p uic
+    set wr_singlescale
+    set wr_vecnames
+    set mm = $&m
+    set kk = $&k
+    set file = replica_m{$mm}_code{$kk}.dat
+    wrdata $file v(clk) v(wl0) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
+    let k = k + 1
   end
-  let delay[k] = (tsae - twl)*1e12
-  meas tran vs find v(sbl) at=$&tsae
-  meas tran vsb find v(sblb) at=$&tsae
-  let split[k] = abs(vs - vsb)*1000
-  let dk = delay[k]
-  let sk = split[k]
-  echo "code $&k: delay_ps $&dk split_mv $&sk"
-  let k = k + 1
+  let m = m + 1
 end
-let mono = 1
-let k = 1
-while k < 8
-  if delay[k] <= delay[k-1]
-    let mono = 0
-  end
-  let k = k + 1
-end
-if bad > 0
-  let mono = 0
-end
-let span_minus = (delay[4] - delay[0])/delay[4]*100
-let span_plus = (delay[7] - delay[4])/delay[4]*100
-echo "span_minus_pct = $&span_minus"
-echo "span_plus_pct = $&span_plus"
-echo "monotonic = $&mono"
-let f = delay[0]
-echo "delay_code0_ps = $&f"
-let f = delay[1]
-echo "delay_code1_ps = $&f"
-let f = delay[4]
-echo "delay_code4_ps = $&f"
-let f = delay[7]
-echo "delay_code7_ps = $&f"
-let f = split[0]
-echo "split_code0_mv = $&f"
-let f = split[1]
-echo "split_code1_mv = $&f"
-let f = split[4]
-echo "split_code4_mv = $&f"
-let f = split[7]
-echo "split_code7_mv = $&f"
 .endc
 .end

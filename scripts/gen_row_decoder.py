@@ -12,7 +12,7 @@ ROWS = 16
 
 # row gate and wordline driver chain, (nfet w, pfet w); the rising WL edge is the timed one
 ROW_NAND = (1.26, 1.0)
-DRIVER = [(1.0, 3.6), (6.0, 10.0), (10.0, 42.0)]
+DRIVER = [(5.0, 12.0)]
 
 
 def device(name, drain, gate, source, kind, width):
@@ -56,15 +56,14 @@ def netlist():
             lines += inverter(f"{prefix}{code}", f"{prefix}{code}", f"{prefix}{code}_B", 0.84, 1.68)
 
     lines += ["",
-              "* Row gate and driver at a stage effort near 4, skewed a little towards the rising wordline",
-              "* (about 230 ps from WLEN at tt), which still falls about 340 ps after WLEN does.",
-              f"* NAND3 {ROW_NAND[0]:g}/{ROW_NAND[1]:g}: WLEN sits at the top of the nfet stack because it arrives last.",
-              f"* inverters {DRIVER[0][0]:g}/{DRIVER[0][1]:g}, {DRIVER[1][0]:g}/{DRIVER[1][1]:g} and {DRIVER[2][0]:g}/{DRIVER[2][1]:g}: the last one drives 32 access gates and",
-              "* the wire (about 240 fF behind 100 ohm) with a 10 to 90 % rise of about 60 ps at tt."]
+              "* Row gate and driver. The NAND3 takes WLEN nearest its output because WLEN",
+              f"* arrives last. NAND3 {ROW_NAND[0]:g}/{ROW_NAND[1]:g}, then one inverter at {DRIVER[0][0]:g}/{DRIVER[0][1]:g} for the 32 short",
+              "* access gates and the wire (about 75 fF behind 100 ohm), chosen from the",
+              "* access-against-energy sweep of the driver (design notes, wordline driver)."]
     for row in range(ROWS):
         lines += [f"* row {row}"]
         lines += nand(f"R{row}", f"ROW{row}_B", ["WLEN", f"UPPER{row // 4}", f"LOWER{row % 4}"], *ROW_NAND)
-        stages = [f"ROW{row}_B", f"ROW{row}_1", f"ROW{row}_2", f"WL{row}"]
+        stages = [f"ROW{row}_B"] + [f"ROW{row}_{i}" for i in range(1, len(DRIVER))] + [f"WL{row}"]
         for stage, (nfet, pfet) in enumerate(DRIVER):
             lines += inverter(f"R{row}D{stage + 1}", stages[stage + 1], stages[stage], nfet, pfet)
 

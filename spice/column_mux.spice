@@ -2,11 +2,11 @@
 .subckt column_mux BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB RSEL0_B RSEL1_B WSEL0 WSEL1 VDD VSS
 * Read pass, column 0: 0.84 um keeps the sense node under 2 fF and the
 * bitline a few kohm away.
-XMR0 BL0 RSEL0_B SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XMR0B BLB0 RSEL0_B SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMR0 BL0 RSEL0_B SBL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XMR0B BLB0 RSEL0_B SBLB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 * read pass, column 1
-XMR1 BL1 RSEL1_B SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XMR1B BLB1 RSEL1_B SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMR1 BL1 RSEL1_B SBL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XMR1B BLB1 RSEL1_B SBLB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 * write pass, column 0: 1.5 um, in series with the driver's 2 um pair
 XMW0 WBL WSEL0 BL0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XMW0B WBLB WSEL0 BLB0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6

@@ -1,11 +1,14 @@
 * sense_amp: StrongARM latch, NAND output latch and Q driver
 .subckt sense_amp SBL SBLB SAE Q VDD VSS
-* tail: DA and DB fall in about 60 ps at ss
-XM0 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+* tail: DA and DB fall in about 80 ps at ss
+XM0 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* input pair: 1 um2 each, sigma(Vth) near 4 mV
-XM1 DA SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.36 ad=0.81 as=0.81 pd=6.2 ps=6.2
-XM2 DB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.36 ad=0.81 as=0.81 pd=6.2 ps=6.2
+* Input pair: 1 um2 a side, sigma(Vth) near 4 mV. Each side is two halves so
+* that the layout can place them in a common-centroid quad.
+XM1A DA SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
+XM1B DA SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
+XM2A DB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
+XM2B DB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
 
 * cross-coupled nfets: their offset counts about 0.6x at the input
 XM3 OA OB DA VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
@@ -33,19 +36,19 @@ XM16 OB1 OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XM17 OB2 OB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XM18 OB2 OB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* output latch: L = nand(OA2, LB), LB = nand(OB2, L), fan-out near 3
-XM19 L OA2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM20 L LB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM21 L LB NL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM22 NL OA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM23 LB OB2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM24 LB L VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM25 LB L NLB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XM26 NLB OB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* output latch: L = nand(OA2, LB), LB = nand(OB2, L), drives one inverter
+XM19 L OA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM20 L LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM21 L LB NL VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM22 NL OA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM23 LB OB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM24 LB L VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM25 LB L NLB VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XM26 NLB OB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 
-* Q driver: about 13 fF of pin load
-XM27 QI L VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
-XM28 QI L VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XM29 Q QI VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XM30 Q QI VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* Q driver: a kit inverter and 10 fF of pin wire
+XM27 QI L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XM28 QI L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XM29 Q QI VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XM30 Q QI VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 .ends
