@@ -30,8 +30,9 @@ Xbd7 0 0 0 vbuf vbuf d7 sky130_fd_sc_hd__buf_2
 Xbt0 0 0 0 vbuf vbuf trim0 sky130_fd_sc_hd__buf_2
 Xbt1 0 0 0 vbuf vbuf trim1 sky130_fd_sc_hd__buf_2
 Xbt2 0 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
+Xbmg 0 0 0 vbuf vbuf margin_pin sky130_fd_sc_hd__buf_2
 
-Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2
+Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 margin_pin
 + q0 q1 q2 q3 q4 q5 q6 q7 vddm 0 issar
 Xqload0 q0 0 0 vbuf vbuf qn0 sky130_fd_sc_hd__inv_1
 Xqload1 q1 0 0 vbuf vbuf qn1 sky130_fd_sc_hd__inv_1
