@@ -4,7 +4,7 @@
 .include $ROOT/spice/replica_column.spice
 
 .param code=0
-.param search_margin=0
+.param search_margin=1
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vbuf vbuf 0 pwl(0 0 1n {vdd})
 

@@ -1,83 +1,18 @@
 #!/usr/bin/env python3
-"""Figures of the replica bench from its eight wrdata tables, one a trim code."""
+"""Figures of the replica bench from its wrdata tables, one a trim code and margin setting."""
 
 import bisect
 import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import BenchError, first_crossing, load, value_at  # noqa: E402
+
 CODES = 8
 COLUMNS = ["time", "clk", "wl0", "xrep.rwl", "rbl", "sae7", "bl", "blb", "sbl", "sblb", "q7"]
 PROBED = ["rbl", "bl", "blb", "sbl", "sblb"]
 SUPPLY_SETTLED = 2e-9
-
-
-class BenchError(Exception):
-    pass
-
-
-def plain(name):
-    name = name.lower()
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-
-
-def load(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}")
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = [plain(name) for name in lines[0].split()]
-    if header != COLUMNS:
-        raise BenchError(f"{path}: header is {' '.join(header)}, expected {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path} line {number}: {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number}: NaN or infinite value")
-        if rows and values[0] < rows[-1][0]:
-            raise BenchError(f"{path} line {number}: time goes backwards")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, need at least 2")
-    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
-
-
-def value_at(time, values, when):
-    index = bisect.bisect_left(time, when)
-    if index == 0:
-        return values[0]
-    if index >= len(time):
-        return values[-1]
-    t0, t1 = time[index - 1], time[index]
-    if t1 == t0:
-        return values[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (when - t0) / (t1 - t0)
-
-
-def first_crossing(time, values, level, direction, start, end):
-    """First time in (start, end] at which values pass level, rising (+1) or falling (-1)."""
-    for index in range(max(bisect.bisect_right(time, start), 1), len(time)):
-        v0, v1 = values[index - 1], values[index]
-        if (direction > 0 and v0 < level <= v1) or (direction < 0 and v0 > level >= v1):
-            t0, t1 = time[index - 1], time[index]
-            when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if when > end:
-                return None
-            if when > start:
-                return when
-    return None
 
 
 def read_figures(data, vdd):
@@ -175,7 +110,7 @@ def main(argv):
             for code in range(CODES):
                 name = f"replica_m{margin}_code{code}.dat"
                 try:
-                    runs[margin].append(read_figures(load(os.path.join(folder, name)), vdd))
+                    runs[margin].append(read_figures(load(os.path.join(folder, name), COLUMNS), vdd))
                 except BenchError as error:
                     raise BenchError(f"{name}: {error}")
         summary = summarise(runs[0], runs[1])

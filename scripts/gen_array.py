@@ -80,23 +80,34 @@ def chain(out, name, driver, capacitance):
     return taps
 
 
-def issar():
+# supply groups of the split-supply copy used by the energy bench
+GROUPS = ["latch", "control", "decoder", "replica", "slice", "array"]
+
+
+def issar(split=False):
+    """The macro; with split, a copy named issar_split with one supply pin a block group."""
+    supply = {group: (f"VDD_{group.upper()}" if split else "VDD") for group in GROUPS}
     pins = ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)]
-    pins += ["TRIM0", "TRIM1", "TRIM2", "MARGIN"] + [f"Q{b}" for b in range(BITS)] + ["VDD", "VSS"]
-    out = [HEADER + "* issar: 32 x 8 register-file SRAM, 16 x 16 cells", wrap([".subckt", "issar"] + pins), ""]
+    pins += ["TRIM0", "TRIM1", "TRIM2", "MARGIN"] + [f"Q{b}" for b in range(BITS)]
+    pins += [supply[group] for group in GROUPS] if split else ["VDD"]
+    pins += ["VSS"]
+    name = "issar_split" if split else "issar"
+    title = "* issar_split: issar with one supply pin a block group, for the energy bench" if split \
+        else "* issar: 32 x 8 register-file SRAM, 16 x 16 cells"
+    out = [HEADER + title, wrap([".subckt", name] + pins), ""]
 
     out.append("* input latches, open while precharge is on")
     for sig in [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)] + ["WE", "MARGIN"]:
-        out.append(f"Xl{sig.lower()} {sig} latch_g latch_gb {sig.lower()}_l VDD VSS input_latch")
+        out.append(f"Xl{sig.lower()} {sig} latch_g latch_gb {sig.lower()}_l {supply['latch']} VSS input_latch")
         out.append(f"Cw{sig.lower()} {sig.lower()}_l VSS {fmt(LATCHED_C)}")
 
     out += ["", "* control, decoder and replica",
             "Xtc CLK CE we_l a4_l margin_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b"
-            " wsel0 wsel1 mrg VDD VSS timing_control",
+            f" wsel0 wsel1 mrg {supply['control']} VSS timing_control",
             f"Cwlen wlen VSS {fmt(WLEN_C)}",
             wrap(["Xdec", "a0_l", "a1_l", "a2_l", "a3_l", "wlen"] + [f"wld{r}" for r in range(ROWS)]
-                 + ["VDD", "VSS", "row_decoder"]),
-            "Xrep rwlen pre_b TRIM0 TRIM1 TRIM2 rbl rdone VDD VSS replica_column",
+                 + [supply["decoder"], "VSS", "row_decoder"]),
+            f"Xrep rwlen pre_b TRIM0 TRIM1 TRIM2 rbl rdone {supply['replica']} VSS replica_column",
             f"Crbl rbl VSS {fmt(RBL_C)}"]
 
     out += ["", "* wordline wires"]
@@ -123,13 +134,13 @@ def issar():
             for c in range(2):
                 nodes += [f"q{r}_{2 * b + c}", f"qb{r}_{2 * b + c}"]
         nodes += [taps[n][b] for n in ["pre_b", "wen", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "mrg"]]
-        nodes += [f"d{b}_l", f"Q{b}", "VDD", "VSS"]
+        nodes += [f"d{b}_l", f"Q{b}", supply["slice"], "VSS"]
         out.append(wrap([f"Xbit{b}"] + nodes + ["bitslice"]))
 
     out += ["", "* storage cores, row r and column k"]
     for r in range(ROWS):
         for k in range(2 * BITS):
-            out.append(f"Xcore{r}_{k} q{r}_{k} qb{r}_{k} VDD VSS bitcell_core")
+            out.append(f"Xcore{r}_{k} q{r}_{k} qb{r}_{k} {supply['array']} VSS bitcell_core")
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -153,4 +164,5 @@ def core_states():
 if __name__ == "__main__":
     (ROOT / "spice/bitslice.spice").write_text(bitslice())
     (ROOT / "spice/issar.spice").write_text(issar())
+    (ROOT / "benches/issar_split.spice").write_text(issar(split=True))
     (ROOT / "benches/issar_cores.ic").write_text(core_states())

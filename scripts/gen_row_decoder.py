@@ -11,8 +11,8 @@ PREDECODERS = [("LOWER", 1, 0), ("UPPER", 3, 2)]
 ROWS = 16
 
 # row gate and wordline driver chain, (nfet w, pfet w); the rising WL edge is the timed one
-ROW_NAND = (1.26, 1.0)
-DRIVER = [(5.0, 12.0)]
+ROW_NAND = (1.26, [2.0, 1.0, 1.0])
+DRIVER = [(3.5, 8.0)]
 
 
 def device(name, drain, gate, source, kind, width):
@@ -30,7 +30,8 @@ def inverter(name, output, data, nfet, pfet):
 
 def nand(name, output, inputs, nfet, pfet):
     """The first input is nearest the output, so give it the latest signal."""
-    lines = [device(f"{name}P{i}", output, data, "VDD", "pfet", pfet) for i, data in enumerate(inputs)]
+    pfets = pfet if isinstance(pfet, list) else [pfet] * len(inputs)
+    lines = [device(f"{name}P{i}", output, data, "VDD", "pfet", width) for i, (data, width) in enumerate(zip(inputs, pfets))]
     nodes = [output] + [f"{output}_S{i}" for i in range(1, len(inputs))] + ["VSS"]
     lines += [device(f"{name}N{i}", nodes[i], data, nodes[i + 1], "nfet", nfet) for i, data in enumerate(inputs)]
     return lines
@@ -57,7 +58,8 @@ def netlist():
 
     lines += ["",
               "* Row gate and driver. The NAND3 takes WLEN nearest its output because WLEN",
-              f"* arrives last. NAND3 {ROW_NAND[0]:g}/{ROW_NAND[1]:g}, then one inverter at {DRIVER[0][0]:g}/{DRIVER[0][1]:g} for the 32 short",
+              f"* arrives last, and its WLEN pfet is {ROW_NAND[1][0]:g} um so the wordline falls soon after SAE rises.",
+              f"* NAND3 nfets {ROW_NAND[0]:g}, then one inverter at {DRIVER[0][0]:g}/{DRIVER[0][1]:g} for the 32 short",
               "* access gates and the wire (about 75 fF behind 100 ohm), chosen from the",
               "* access-against-energy sweep of the driver (design notes, wordline driver)."]
     for row in range(ROWS):

@@ -16,10 +16,8 @@ XMRP2 rwl_b rdone_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.35 as=0.35
 XMRN0 rwl_b RWLEN rwl_s1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMRN1 rwl_s1 VDD rwl_s2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMRN2 rwl_s2 rdone_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-* The pull-down is weak on purpose: a slow fall lets the cells take back the
-* access channels' charge, which otherwise drove RBL 0.25 V below ground.
-XMRDN RWL rwl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMRDP RWL rwl_b VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMRDN RWL rwl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2
+XMRDP RWL rwl_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.75 as=0.75 pd=5.6 ps=5.6
 
 * Nine replica cells read a 0 onto RBL: each core has QB tied high, so Q sits
 * low and the access device sinks a row cell's read current. Nine cells on a
@@ -57,17 +55,17 @@ XMD15 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * whose bottom plate is grounded by an nfet when its bit is set and tied to RBL
 * by a pfet when it is clear, so an unused load carries no charge and no switch
 * junction sits on RBL. Each nfet keeps its RC under 8 ps.
-XCT0 RBL bp0 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XCT0 RBL bp0 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 XMT0N bp0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMT0P bp0 TRIM0 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCT1A RBL bp1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCT1B RBL bp1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XCT1A RBL bp1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCT1B RBL bp1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 XMT1N bp1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMT1P bp1 TRIM1 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCT2A RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCT2B RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCT2C RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCT2D RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XCT2A RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCT2B RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCT2C RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XCT2D RBL bp2 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 XMT2N bp2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT2P bp2 TRIM2 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
