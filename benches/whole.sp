@@ -6,9 +6,13 @@
 .include $ROOT/spice/issar.spice
 .include $ROOT/benches/issar_cores.ic
 
-Vdd vdd 0 {vdd}
+* Supplies ramp up inside the reset phase, because the transient starts from
+* the cores' and output latches' .ic with uic and no operating point. Every
+* other latch is cleared while CLK is low (SAE latch, precharge, replica) or
+* is open then (input and CE latches), and the first access is at 70 ns.
+Vdd vdd 0 pwl(0 0 5n {vdd})
 Vmacro vdd vddm 0
-Vbuf vbuf 0 {vdd}
+Vbuf vbuf 0 pwl(0 0 5n {vdd})
 
 * bench clock and reset, made digital for the sequencer
 Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -18,7 +22,8 @@ aclk [clk_src rst_src q0 q1 q2 q3 q4 q5 q6 q7] [dclk drst dq0 dq1 dq2 dq3 dq4 dq
 
 * trim search and test sequencer (Icarus); the first node of a vector is its top bit
 aseq [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
-+ [dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
++ [dread dword7 dword6 dword5 dword4 dword3 dword2 dword1 dword0
++ dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/whole_sequencer"] delay=10p
 
@@ -26,6 +31,10 @@ aout [dclk dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dt
 + [clk_b ce_b we_b a4_b a3_b a2_b a1_b a0_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b trim2_b trim1_b trim0_b
 + test_read finished pass done fail] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p input_load=1e-15
+
+* read flag and the word the read must return, for the measure only
+aword [dread dword0 dword1 dword2 dword3 dword4 dword5 dword6 dword7]
++ [read word0 word1 word2 word3 word4 word5 word6 word7] to_analog
 
 * macro pins through kit buffers at the corner's supply
 Xbclk clk_b 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
@@ -72,11 +81,27 @@ Cq7 q7 0 10f
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xissar.sae_7)
 + v(xissar.sbl0) v(xissar.sblb0) v(xissar.sbl1) v(xissar.sblb1) v(xissar.sbl2) v(xissar.sblb2) v(xissar.sbl3) v(xissar.sblb3) v(xissar.sbl4) v(xissar.sblb4) v(xissar.sbl5) v(xissar.sblb5) v(xissar.sbl6) v(xissar.sblb6) v(xissar.sbl7) v(xissar.sblb7)
++ v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
 
+* Gear with trtol back at 7, which the XSPICE devices would cut to 1, and
+* KLU, which takes about half the time of Sparse here. The 100 ps tmax only
+* bounds the idle stretches, since every edge is stepped by its truncation
+* error. The run stops 25 ns after the test has finished, which takes in the
+* last read's end at whatever code the search holds.
+.option method=gear klu
+.csparam half={vdd/2}
 .control
 set num_threads=1
-tran 20p 860n 0 50p
+set xtrtol=7
+stop when v(finished) > $&half
+tran 20p 1200n 0 100p uic
+let end_time = time[length(time) - 1] + 25n
+if end_time < 1200e-9
+  delete all
+  stop when time > $&end_time
+  resume
+end
 let sae = v(xissar.sae_7)
 let sbl0 = v(xissar.sbl0)
 let sblb0 = v(xissar.sblb0)
@@ -96,6 +121,8 @@ let sbl7 = v(xissar.sbl7)
 let sblb7 = v(xissar.sblb7)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7 v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
+wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7
++ v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
++ v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
 .endc
 .end

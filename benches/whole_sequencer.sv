@@ -1,9 +1,12 @@
 `timescale 1ns/1ps
 
-// Trim search, then the test sequence on its user side.
+// Trim search, then the test sequence on its user side. Besides the macro
+// inputs we export, for the bench's measure, a read flag and the word that
+// the read on the ports must return, which is the last word written to its
+// address.
 module whole_sequencer (
     input  wire [9:0]  in,
-    output wire [22:0] out
+    output wire [31:0] out
 );
 
     `include "test_sequence.svh"
@@ -33,6 +36,9 @@ module whole_sequencer (
     logic        test_read;
     logic        finished;
     logic        passed;
+    logic        read;
+    logic [7:0]  read_word;
+    logic [7:0]  written [32];
 
     trim_search search (
         .clk       (clk),
@@ -53,6 +59,20 @@ module whole_sequencer (
 
     assign operation = test_step(step[4:0]);
     assign read_ok   = test_read && q == expected;
+    assign read      = ce && !we;
+    assign read_word = written[addr];
+
+    // Words as written through the ports. The access on the ports is still
+    // the one launched at the last falling edge, so a write is recorded as
+    // it ends.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int word = 0; word < 32; word++)
+                written[word] <= 8'h00;
+        end else if (ce && we) begin
+            written[addr] <= din;
+        end
+    end
 
     // Same edges as the search: launch on the falling edge and compare the
     // read launched one edge earlier. The test starts one idle cycle after
@@ -84,7 +104,7 @@ module whole_sequencer (
             end else begin
                 user_ce      <= 1'b0;
                 user_we      <= 1'b0;
-                    test_read    <= 1'b0;
+                test_read    <= 1'b0;
                 if (step == TEST_STEPS && !finished) begin
                     finished <= 1'b1;
                     passed   <= done && !fail && good_reads + read_ok == TEST_READS;
@@ -93,6 +113,6 @@ module whole_sequencer (
         end
     end
 
-    assign out = {ce, we, addr, din, trim, test_read, finished, passed, done, fail};
+    assign out = {read, read_word, ce, we, addr, din, trim, test_read, finished, passed, done, fail};
 
 endmodule

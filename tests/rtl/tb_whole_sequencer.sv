@@ -15,13 +15,15 @@ module tb_whole_sequencer;
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic [7:0] q     = 8'h5A;
-    wire [22:0] out;
+    wire [31:0] out;
 
     whole_sequencer dut (
         .in  ({clk, rst_n, q}),
         .out (out)
     );
 
+    wire       read      = out[31];
+    wire [7:0] read_word = out[30:23];
     wire       ce        = out[22];
     wire       we        = out[21];
     wire [4:0] addr      = out[20:16];
@@ -83,6 +85,11 @@ module tb_whole_sequencer;
     int         idle_errors        = 0;
     int         early_pass         = 0;
     int         write_order_errors = 0;
+    int         read_flag_errors   = 0;
+    int         read_word_errors   = 0;
+    int         read_chain_errors  = 0;
+    int         reads              = 0;
+    logic [7:0] last_word          = 8'h00;
     bit         read_seen          = 1'b0;
     logic [7:0] last_read          = 8'h00;
     logic [4:0] pair_address [2];
@@ -114,6 +121,18 @@ module tb_whole_sequencer;
                 test_read_edges++;
             if (pass && !finished)
                 early_pass++;
+            if (read !== (ce && !we))
+                read_flag_errors++;
+
+            // exported words: as written, each the complement of the one before
+            if (ce && !we) begin
+                if (read_word !== written[addr])
+                    read_word_errors++;
+                if (reads > 0 && read_word !== ~last_word)
+                    read_chain_errors++;
+                last_word = read_word;
+                reads++;
+            end
             if (finished && ce)
                 idle_errors++;
 
@@ -217,6 +236,10 @@ module tb_whole_sequencer;
         check(write_order_errors == 0, "word and complement to rows 0 and 5 first");
         check(pattern_errors == 0, "checkerboard and inverse in eight words");
         check(idle_errors == 0, "ce low after finished");
+        check(read_flag_errors == 0, "read marks exactly the reads");
+        check(reads == search_reads + test_reads, $sformatf("%0d reads", reads));
+        check(read_word_errors == 0, "the exported word is the word written at the address read");
+        check(read_chain_errors == 0, "every exported word is the complement of the one before");
         check(unknown_events == 0, $sformatf("%0d unknown outputs", unknown_events));
 
         $display("threshold %0d stuck_word %0d: code %0d, pass %b, fail %b, %0d cycles",
