@@ -84,18 +84,19 @@ Cq7 q7 0 10f
 + v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
 
-* Gear with trtol back at 7, which the XSPICE devices would cut to 1, and
-* KLU, which takes about half the time of Sparse here. The 100 ps tmax only
-* bounds the idle stretches, since every edge is stepped by its truncation
-* error. The run stops 25 ns after the test has finished, which takes in the
-* last read's end at whatever code the search holds.
+* Gear and KLU, which takes about half the time of Sparse here. We leave
+* trtol at the 1 that the XSPICE devices impose, because xtrtol=7 moved
+* access by 2 % and the split by 4 mV, enough to turn the sign of a small
+* split. The 250 ps tmax only bounds the idle stretches, since every edge is
+* stepped by its truncation error. The run stops 25 ns after the test has
+* finished, which takes in the last read's end at whatever code the search
+* holds.
 .option method=gear klu
 .csparam half={vdd/2}
 .control
 set num_threads=1
-set xtrtol=7
 stop when v(finished) > $&half
-tran 20p 1200n 0 100p uic
+tran 20p 1200n 0 250p uic
 let end_time = time[length(time) - 1] + 25n
 if end_time < 1200e-9
   delete all
