@@ -10,7 +10,9 @@ The first StrongARM had small input devices, and the sa_offset bench at tt
 gave an offset sigma near 30 mV over the 30 fixed-seed samples, twice the
 specification's 15 mV. The input pair's threshold mismatch scales as one
 over the root of its area, so the pair is now 2.8 um by 0.36 um (about
-1 um2 a device). The same bench now gives 11.3 mV at tt.
+1 um2 a device). The same bench then gave 11.3 mV at tt from a stiff
+bitline source, and it gives 6.2 mV from the floating, cell-driven bitline
+that it now reads.
 
 Hysteresis from the output latch
 --------------------------------

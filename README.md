@@ -86,7 +86,7 @@ decks, logs and spec/table.md under build/signoff/issar.sim.BENCH.
 | trim_span_minus | at least 30 % at tt | met: 47.0 % | R at tt |
 | trim_span_plus | at least 30 % at tt | met: 190.9 % | R at tt |
 | trim_monotonic | delay rises with every code at tt | met | R at tt |
-| sense_offset_sigma | sigma at most 15 mV, 30 samples | met: 11.3 tt, 10.0 ss, 12.3 ff, 10.1 sf, 11.3 fs | S at each corner |
+| sense_offset_sigma | sigma at most 15 mV, 30 samples | met: 6.17 tt, 6.77 ss, 6.30 ff, 6.61 sf, 6.16 fs | S at each corner |
 | read_snm | at least 150 mV, every corner | met: lowest 435 mV at sf; 538 tt, 489 ss, 526 ff, 522 fs | N at each corner |
 | standby_leakage (stretch) | at most 2 uA at ff | **missed**: 6.39 uA | L at ff |
 | read_access_typical (stretch) | at most 3.0 ns at tt | met: 1.33 ns | W at tt |
@@ -122,6 +122,15 @@ built yet.
 | `make test` | the project's own tests (pytest): measurement scripts and the sequencer in Icarus |
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
 | `.ci/run` | CI: install, build, `signoff run` on every configuration in signoff/, `make test`, print signoff/pending |
+
+The sa_offset bench reads a precharged, floating bitline pair with 16 cells
+on it. Two of the cells discharge the two bitlines through wordline pulses
+of different widths, and a bisection on the difference finds where Q flips.
+The offset is the split at the sense inputs as SAE rises there. The five
+corners with 30 samples each took 1,644 s of CPU under `/usr/bin/time -v
+signoff sim signoff/issar.toml sa_offset --corner tt,ss,ff,sf,fs --samples
+30 -j 2`, about 10 reads a sample. It also prints the time from SAE to Q at
+20 mV beyond each sample's offset, worst 589 ps at tt and 786 ps at ss.
 
 The whole bench at tt took 2,470 s of CPU time (41 minutes on one thread,
 with the other four corners running beside it) under
