@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SEQUENCER = build/rtl/whole_sequencer
 GENERATED = spice/row_decoder.spice spice/bitslice.spice spice/issar.spice benches/issar_cores.ic
 
-.PHONY: all setup netlists check-generated whole bench test signoff clean
+.PHONY: all setup netlists check-generated whole bench setup-time test signoff clean
 
 all: $(SEQUENCER)
 
@@ -34,6 +34,23 @@ BENCH ?= replica
 CORNER ?= tt
 bench: $(SEQUENCER)
 	signoff sim signoff/issar.toml $(BENCH) --corner $(CORNER)
+
+# Input set-up times at the slow and fast corners, outside CI (about an hour
+# of CPU each). The set-up figures have no row, so a missing one fails here.
+SETUP_FIGURES = setup_ce_ns setup_we_ns setup_addr_ns setup_data_ns
+setup-time:
+	mkdir -p build/setup-time
+	set -e; for corner in ss ff; do \
+	    status=0; \
+	    signoff sim signoff/issar.toml setup --corner $$corner --out build/setup-time/$$corner \
+	        > build/setup-time/$$corner.log 2>&1 || status=$$?; \
+	    cat build/setup-time/$$corner.log; \
+	    test $$status = 0; \
+	    for figure in $(SETUP_FIGURES); do \
+	        grep -q "$$figure=" build/setup-time/$$corner.log \
+	            || { echo "setup at $$corner printed no $$figure" >&2; exit 1; }; \
+	    done; \
+	done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

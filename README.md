@@ -52,8 +52,24 @@ nothing.
 
 CE, WE, A and D must be held from before CLK rises until CLK falls. The
 whole bench changes them on the falling clock edge, 10 ns ahead of the
-rising one; the shortest set-up time has not been measured yet and stands
-on signoff/pending.
+rising one. The setup bench (`make setup-time`) finds the shortest set-up
+of each input group at ss and ff, from the group's last pin at VDD/2 to CLK
+at VDD/2. A negative set-up means the input may still change after CLK
+rises, because A, D and WE are caught only when precharge turns off, a few
+gates after the clock.
+
+| Input | Change tested | ss | ff |
+|---|---|---|---|
+| CE | 0 to 1 (a read must happen) and 1 to 0 (none may) | 0.142 ns | 0.071 ns |
+| WE | 0 to 1 (a write must happen) and 1 to 0 (none may) | -0.284 ns | -0.180 ns |
+| A0 to A4 | address 10 to 21, read after a write of 21 | -0.226 ns | -0.141 ns |
+| D0 to D7 | 0x55 to 0xAA, written and read back | -0.365 ns | -0.220 ns |
+
+Each change is bisected to 20 ps between 2 ns before CLK and 1.5 ns after
+it, and the latest change must return the old data, so the bench shows
+that it can tell the two apart. CE and WE give the worse of their two
+tests. `make setup-time` took 6,284 s of CPU under `/usr/bin/time -v`,
+about 3,600 s at ss and 2,700 s at ff.
 
 ## Trim
 
@@ -121,6 +137,7 @@ built yet.
 | `make bench BENCH=replica CORNER=tt` | one bench at one corner |
 | `make test` | the project's own tests (pytest): measurement scripts and the sequencer in Icarus |
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
+| `make setup-time` | the input set-up bench at ss and ff, outside CI (about an hour of CPU a corner) |
 | `.ci/run` | CI: install, build, `signoff run` on every configuration in signoff/, `make test`, print signoff/pending |
 
 The sa_offset bench reads a precharged, floating bitline pair with 16 cells
