@@ -1,12 +1,14 @@
 # ISSAR builds, benches and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 SEQUENCER = build/rtl/whole_sequencer
 GENERATED = spice/row_decoder.spice spice/bitslice.spice spice/issar.spice benches/issar_cores.ic
 
-.PHONY: all setup netlists check-generated whole bench test signoff clean
+.PHONY: all setup netlists check-generated whole bench test signoff layout layout-png clean
 
 all: $(SEQUENCER)
 
@@ -34,6 +36,14 @@ BENCH ?= replica
 CORNER ?= tt
 bench: $(SEQUENCER)
 	signoff sim signoff/issar.toml $(BENCH) --corner $(CORNER)
+
+# drawn bitslice, from its Magic script into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bitslice.tcl </dev/null
+	test -s build/layout/bitslice.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bitslice.gds doc/bitslice_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
