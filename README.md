@@ -72,9 +72,9 @@ and raises fail. The code is then held on TRIM for normal use.
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet), from
-the run named in its row (the key is under the table); each run writes its
-decks, logs and spec/table.md under build/signoff/issar.sim.BENCH.
+Every figure below comes from the schematic, from the run named in its
+row (the key is under the table); each run writes its decks, logs and
+spec/table.md under build/signoff/issar.sim.BENCH.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -99,11 +99,45 @@ S `sa_offset --samples 30`, N `snm`, L `leakage` and D `decoder`, each with
 on signoff/pending with its reason; doc/failures.rst gives the cause of each
 miss. The read_access, bitline_split and read_energy rows are judged here on
 the schematic slice; the specification holds them with the extracted slice,
-which waits for the layout.
+which is drawn (see Layout) but not yet used by the whole circuit.
 
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
 threshold), so no stability or start-up row applies.
+
+## Layout
+
+The bitslice is drawn by layout/bitslice.tcl, a Magic script that places
+the kit's generated devices and wires them; `make layout` writes
+build/layout/bitslice.gds in about 3 s. The slice is 12.0 um wide and
+85.4 um tall (1024 um2). Its four bitlines run in metal2 over the 16 rows
+at a 2.7 um pitch, each carrying its 16 access devices, and a VSS line
+runs between the two columns and along the left edge, so that no bitline
+has a neighbour of another column or slice. The cores stay schematic and
+connect at the CQ and CQB ports. Below the array sit the write pass
+devices, a band of metal3 lines (selects, WBL, WBLB, SBL, SBLB), the
+precharge and read pass pfets, the write driver and the sense amplifier.
+The StrongARM is mirror-symmetric about the slice's axis. Its input pair
+is drawn as four halves in ABBA order and its tail as two halves; LVS
+merges them into the single devices of spice/sense_amp.spice, so the
+schematic is unchanged. Device sizes sit in a table at the top of the
+script, and the rows move with the widths.
+
+`signoff run signoff/bitslice.toml` signs the slice off: the kit's KLayout
+deck and Magic's full rules, LVS, capacitance extraction, and the locked
+row slice_function on benches/slice.sp. The bench hangs 32 schematic cores
+on the extracted slice, writes both values into rows 0 and 15 through both
+column settings and reads each back, with SAE 0.55 ns after the wordline
+starts. It also draws 3 uA from the floating BL0 for 1 ns to measure the
+bitline capacitance.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| slice.failures (limit 0) | 0 | 0 | 0 | 0 | 0 |
+| smallest bitline split at SAE (mV) | 824 | 525 | 1092 | 730 | 451 |
+| BL0 capacitance, slice.bitline_ff (fF) | 16.0 | 16.6 | 15.7 | 15.4 | 17.0 |
+
+![bitslice layout](doc/bitslice_layout.png)
 
 ## Building and testing
 
@@ -121,6 +155,9 @@ built yet.
 | `make bench BENCH=replica CORNER=tt` | one bench at one corner |
 | `make test` | the project's own tests (pytest): measurement scripts and the sequencer in Icarus |
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
+| `make layout` | draws the bitslice into build/layout |
+| `make layout-png` | redraws doc/bitslice_layout.png from build/layout/bitslice.gds |
+| `signoff run signoff/bitslice.toml` | signs off the drawn slice: DRC, LVS, extraction, slice_function at five corners and its planted fault (about 90 s) |
 | `.ci/run` | CI: install, build, `signoff run` on every configuration in signoff/, `make test`, print signoff/pending |
 
 The whole bench at tt took 2,470 s of CPU time (41 minutes on one thread,
@@ -135,6 +172,7 @@ planted faults, over the specification's aim of 30 minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; row_decoder, bitslice and issar are typed out by scripts/ |
+| layout/ | bitslice.tcl, the Magic script of the drawn slice |
 | benches/ | ngspice decks, the whole bench's sequencer and its post-processing script |
 | rtl/ | trim_search.sv |
 | scripts/ | generators of the regular netlists and of benches/issar_cores.ic |
