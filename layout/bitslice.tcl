@@ -5,28 +5,33 @@
 # device sizes (w l, um), as in spice/*.spice
 array set size {
     access      {0.42 0.5}
-    pre_pull    {0.84 0.15}
+    pre_pull    {0.42 0.15}
     pre_eq      {0.42 0.15}
-    read_pass   {0.84 0.15}
+    read_pass   {1.5  0.15}
     write_pass  {1.5  0.15}
     wd_inv_n    {0.42 0.15}
     wd_inv_p    {0.84 0.15}
     wd_down     {2.0  0.15}
     wd_cross    {0.84 0.15}
     wd_hold     {0.42 0.15}
-    sa_tail     {3.0  0.15}
+    sa_tail     {2.0  0.15}
     sa_in       {2.8  0.36}
     sa_nx       {3.0  0.15}
     sa_px       {1.0  0.15}
     sa_reset    {0.42 0.15}
     sa_buf_p    {0.84 0.15}
     sa_buf_n    {0.42 0.15}
-    sa_nand_p   {1.0  0.15}
-    sa_nand_n   {1.0  0.15}
-    sa_qi_p     {1.2  0.15}
-    sa_qi_n     {0.6  0.15}
-    sa_q_p      {3.0  0.15}
-    sa_q_n      {1.5  0.15}
+    sa_nand_p   {0.6  0.15}
+    sa_nand_n   {0.6  0.15}
+    sa_qi_p     {0.84 0.15}
+    sa_qi_n     {0.42 0.15}
+    sa_q_p      {2.0  0.15}
+    sa_q_n      {1.0  0.15}
+    mg_inv_n    {0.42 0.15}
+    mg_inv_p    {0.84 0.15}
+    mg_nand_n   {0.42 0.15}
+    mg_nand_p   {0.42 0.15}
+    mg_couple   {2.0  0.15}
 }
 
 # slice plan (um)
@@ -403,8 +408,101 @@ proc build {} {
 
         set yB_vss [power_rail VSS $yR2]
 
+        # Couplers of the margin block, in tier B beside the input quad and
+        # mirrored about the axis. Source and drain are joined to SBL (SBLB)
+        # by a bar onto its line, kept out from under the SAE line, and the
+        # gate pad turns towards the axis.
+        set xcp 1.5
+        set wc [lindex $size(mg_couple) 0]
+        set yc_top [expr {$yR2 - 0.45}]
+        set yjoin [expr {$ysae3 - 0.3}]
+        foreach {name sign xline} [list mca -1 $xsl mcb 1 $xslb] {
+            set x [expr {$axis + $sign*($axis - $xcp)}]
+            fet $name n mg_couple $x [expr {$yc_top - $wc}] down
+            set outer [expr {$sign < 0 ? "left" : "right"}]
+            hwire metal1 [sd $name $outer] $xline $yjoin 0.23
+            via1 $xline $yjoin
+            set xk($name) [expr {$x - $sign*0.5}]
+            hwire metal1 [gx $name] $xk($name) [pad_y $name] 0.23
+            via1 $xk($name) [pad_y $name]
+        }
+
+        # Tier M: margin logic. kick = nand(D, MRG) on the left, kickb =
+        # nand(db, MRG) its mirror, the D inverter on the axis. Each NAND has
+        # MRG outside, next to VSS, the data input inside and its output at
+        # the inner stripes.
+        set yMn [expr {$yR2 + $rail + $rail_gap + [lindex $size(mg_nand_n) 0]}]
+        set tM_mrg [expr {$yMn + $npad + 0.31}]
+        set tM_d [expr {$tM_mrg + $track}]
+        set tM_db [expr {$tM_d + $track}]
+        set tM_kick [expr {$tM_db + $track}]
+        set yMp [expr {$tM_kick + 0.31 + $ppad}]
+        set yRM [expr {$yMp + max([lindex $size(mg_inv_p) 0], [lindex $size(mg_nand_p) 0]) + $rail_gap}]
+        set yRC [expr {$yRM + $rail + $rail_gap}]
+
+        fet mgin n mg_inv_n $axis $yMn up
+        fet mgip p mg_inv_p $axis $yMp down
+        strap mgip mgin
+        stripe_to mgin left [expr {$yR2 + $rail/2.}]
+        stripe_to mgip left [expr {$yRM + $rail/2.}]
+        set xmdb [sd mgin right]
+        vwire metal2 $xmdb [sd_via mgin right] [sd_via mgip right]
+
+        foreach {no ni po pi sign coupler} {mga2n mga1n mga2p mga1p -1 mca mgb2n mgb1n mgb2p mgb1p 1 mcb} {
+            set xo [expr {$axis + $sign*2.0}]
+            set xi [expr {$axis + $sign*1.0}]
+            set outside [expr {$sign < 0 ? "left" : "right"}]
+            set inside [expr {$sign < 0 ? "right" : "left"}]
+            fet $no n mg_nand_n $xo $yMn up
+            fet $ni n mg_nand_n $xi $yMn up
+            fet $po p mg_nand_p $xo $yMp down
+            fet $pi p mg_nand_p $xi $yMp down
+            strap $po $no
+            strap $pi $ni
+            # n in series from VSS outside to the output inside; p in
+            # parallel with VDD on the facing stripes
+            stripe_to $no $outside [expr {$yR2 + $rail/2.}]
+            link $no $inside $ni $outside
+            link $po $inside $pi $outside
+            stripe_to $po $inside [expr {$yRM + $rail/2.}]
+            stripe_to $pi $outside [expr {$yRM + $rail/2.}]
+            # output: inner stripes of both, the outer p stripe, and on to the coupler's gate
+            set xn [sd $ni $inside]
+            set xp [sd $po $outside]
+            vwire metal2 $xn [sd_via $ni $inside] [sd_via $pi $inside]
+            via1 $xn $tM_kick
+            vwire metal2 $xp $tM_kick [sd_via $po $outside]
+            via1 $xp $tM_kick
+            hwire metal1 $xk($coupler) $xn $tM_kick 0.26
+            vwire metal2 $xk($coupler) [pad_y $coupler] $tM_kick
+            via1 $xk($coupler) $tM_kick
+            mcon [gx $no] $tM_mrg
+        }
+
+        # MRG across the slice in metal3, down to both outer gates
+        set yMRG [expr {$yMn - [lindex $size(mg_nand_n) 0]/2.}]
+        set xmrg [expr {$axis - 0.3}]
+        hwire metal1 [gx mga2n] [gx mgb2n] $tM_mrg 0.26
+        via1 $xmrg $tM_mrg
+        vwire metal2 $xmrg $yMRG $tM_mrg
+        via2 $xmrg $yMRG
+        pin MRG metal3 0 [expr {$yMRG-0.165}] $W [expr {$yMRG+0.165}]
+
+        # D to the inverter and NAND A, db on to NAND B
+        set xd [expr {$axis - 1.5}]
+        hwire metal1 $xd $axis $tM_d 0.26
+        via1 $xd $tM_d
+        mcon [gx mga1n] $tM_d
+        mcon $axis $tM_d
+        hwire metal1 $xmdb [gx mgb1n] $tM_db 0.26
+        via1 $xmdb $tM_db
+        mcon [gx mgb1n] $tM_db
+
+        set yM_vdd [power_rail VDD $yRM]
+        set yC_vss [power_rail VSS $yRC]
+
         # Tier C: write driver
-        set yCn [expr {$yR2 + $rail + $rail_gap + max([lindex $size(wd_down) 0], [lindex $size(wd_inv_n) 0])}]
+        set yCn [expr {$yRC + $rail + $rail_gap + max([lindex $size(wd_down) 0], [lindex $size(wd_inv_n) 0])}]
         set tC_wen [expr {$yCn + $npad + 0.31}]
         set tC_d [expr {$tC_wen + $track}]
         set tC_2 [expr {$tC_d + $track}]
@@ -427,7 +525,7 @@ proc build {} {
         strap mdp mdn
         strap mp3 mn1
         strap mp4 mn3
-        foreach {name side} {mdn left mn2 left mn4 right} { stripe_to $name $side [expr {$yR2 + $rail/2.}] }
+        foreach {name side} {mdn left mn2 left mn4 right} { stripe_to $name $side [expr {$yRC + $rail/2.}] }
         foreach {name side} {mdp left mp3 left mp1 right mp2 left mp4 right} { stripe_to $name $side [expr {$yR3 + $rail/2.}] }
         link mn2 right mn1 left
         link mn3 right mn4 left
@@ -447,6 +545,9 @@ proc build {} {
         stub mn4 $tC_d
         mcon [gx mn4] $tC_d
         tag D metal1 [expr {[gx mn4] - 1.1}] $tC_d
+        # and down to the margin block
+        via1 $xd $tC_d
+        vwire metal2 $xd $tM_d $tC_d
         # WEN to both strapped pairs
         hwire metal1 [gx mn1] [gx mn3] $tC_wen 0.26
         mcon [gx mn1] $tC_wen
@@ -582,14 +683,17 @@ proc build {} {
         # the left shield runs down to every VSS rail, a strap on the right joins the VDD rails
         via1 $vss_x $yA_vss v
         via1 $vss_x $yB_vss v
+        via1 $vss_x $yC_vss v
         vwire metal2 $vdd_x $yR1 [expr {$yR3 + $rail}] 0.33
         via1 $vdd_x $yR1 v
+        via1 $vdd_x $yM_vdd v
         via1 $vdd_x $yC_vdd v
         pin VSS metal1 0 0 0.2 $rail
         pin VDD metal1 0 $yR3 0.2 [expr {$yR3 + $rail}]
 
-        # n-wells: tiers A and B, tiers C and D
+        # n-wells: tiers A and B, tier M, tiers C and D
         rect nwell 0 [expr {$yAp - 0.5}] $W [expr {$yBp + 0.6}]
+        rect nwell 0 [expr {$yMp - 0.5}] $W [expr {$yRM + $rail + 0.15}]
         rect nwell 0 [expr {$yCp - 0.5}] $W [expr {$yDrd + 0.6}]
 
         writeall force

@@ -98,8 +98,10 @@ S `sa_offset --samples 30`, N `snm`, L `leakage` and D `decoder`, each with
 `--corner C`. Every missed row, and every row and part not built yet, stands
 on signoff/pending with its reason; doc/failures.rst gives the cause of each
 miss. The read_access, bitline_split and read_energy rows are judged here on
-the schematic slice; the specification holds them with the extracted slice,
-which is drawn (see Layout) but not yet used by the whole circuit.
+the schematic slice; the specification holds them with the extracted slice.
+signoff/issar.toml now gives the slice its layout (see Layout), so every
+deck that includes spice/bitslice.spice simulates the extraction, and the
+figures above predate that.
 
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
@@ -109,33 +111,50 @@ threshold), so no stability or start-up row applies.
 
 The bitslice is drawn by layout/bitslice.tcl, a Magic script that places
 the kit's generated devices and wires them; `make layout` writes
-build/layout/bitslice.gds in about 3 s. The slice is 12.0 um wide and
-85.4 um tall (1024 um2). Its four bitlines run in metal2 over the 16 rows
+build/layout/bitslice.gds in about 4 s. The slice is 12.0 um wide and
+90.2 um tall (1082 um2). Its four bitlines run in metal2 over the 16 rows
 at a 2.7 um pitch, each carrying its 16 access devices, and a VSS line
 runs between the two columns and along the left edge, so that no bitline
 has a neighbour of another column or slice. The cores stay schematic and
 connect at the CQ and CQB ports. Below the array sit the write pass
 devices, a band of metal3 lines (selects, WBL, WBLB, SBL, SBLB), the
-precharge and read pass pfets, the write driver and the sense amplifier.
+precharge and read pass pfets, the write driver, the margin logic and the
+sense amplifier. Device sizes sit in a table at the top of the script, and
+the rows move with the widths.
+
 The StrongARM is mirror-symmetric about the slice's axis. Its input pair
-is drawn as four halves in ABBA order and its tail as two halves; LVS
-merges them into the single devices of spice/sense_amp.spice, so the
-schematic is unchanged. Device sizes sit in a table at the top of the
-script, and the rows move with the widths.
+is placed as the four halves of spice/sense_amp.spice in ABBA order, and
+its tail as two halves that LVS merges into one device. The margin block
+is mirror-symmetric too. Its two couplers sit in the sense amplifier's
+tier, one each side of the input quad, joined to the SBL and SBLB lines by
+bars of equal length, and the kick and kickb wires follow mirrored paths
+from the two NAND gates in the tier above. The D inverter sits on the axis.
+MRG crosses the slice in metal3 like SAE. A coupler has its source and
+drain on one net, and LVS keeps it: both couplers are matched as devices
+(133 of them on each side), and the extracted netlist that the benches
+simulate contains both.
 
 `signoff run signoff/bitslice.toml` signs the slice off: the kit's KLayout
 deck and Magic's full rules, LVS, capacitance extraction, and the locked
 row slice_function on benches/slice.sp. The bench hangs 32 schematic cores
 on the extracted slice, writes both values into rows 0 and 15 through both
 column settings and reads each back, with SAE 0.55 ns after the wordline
-starts. It also draws 3 uA from the floating BL0 for 1 ns to measure the
-bitline capacitance.
+starts and the read mux turned off as SAE rises. MRG is held low for these
+reads. It also draws 3 uA from the floating BL0 for 1 ns to measure the
+bitline capacitance. Its last five cycles read row 15 again, first plain
+and then as search reads with D at the expected bit and MRG raised just
+after PRE_B. The margin is the split on SBL and SBLB at SAE in a plain read
+less that of the same read with MRG. Each pair of reads has the same
+history, because the sense amplifier's recovery from the read before
+moves the split at SAE by as much as 27 mV at tt.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | slice.failures (limit 0) | 0 | 0 | 0 | 0 | 0 |
-| smallest bitline split at SAE (mV) | 824 | 525 | 1092 | 730 | 451 |
-| BL0 capacitance, slice.bitline_ff (fF) | 16.0 | 16.6 | 15.7 | 15.4 | 17.0 |
+| smallest bitline split at SAE, slice.split_mv (mV) | 691 | 457 | 904 | 642 | 367 |
+| BL0 capacitance, slice.bitline_ff (fF) | 16.3 | 16.9 | 15.9 | 15.6 | 17.3 |
+| search margin, slice.margin_mv (mV) | 76.5 | 68.7 | 85.3 | 74.6 | 65.4 |
+| margin difference, SBLB less SBL (mV) | 0.5 | 0.5 | 0.4 | 0.6 | 0.3 |
 
 ![bitslice layout](doc/bitslice_layout.png)
 
@@ -157,7 +176,7 @@ built yet.
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
 | `make layout` | draws the bitslice into build/layout |
 | `make layout-png` | redraws doc/bitslice_layout.png from build/layout/bitslice.gds |
-| `signoff run signoff/bitslice.toml` | signs off the drawn slice: DRC, LVS, extraction, slice_function at five corners and its planted fault (about 90 s) |
+| `signoff run signoff/bitslice.toml` | signs off the drawn slice: DRC, LVS, extraction, slice_function at five corners and its planted fault (about 95 s) |
 | `.ci/run` | CI: install, build, `signoff run` on every configuration in signoff/, `make test`, print signoff/pending |
 
 The whole bench at tt took 2,470 s of CPU time (41 minutes on one thread,
