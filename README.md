@@ -111,7 +111,7 @@ threshold), so no stability or start-up row applies.
 
 The bitslice is drawn by layout/bitslice.tcl, a Magic script that places
 the kit's generated devices and wires them; `make layout` writes
-build/layout/bitslice.gds in about 4 s. The slice is 12.0 um wide and
+build/layout/bitslice.gds in about 3 s. The slice is 12.0 um wide and
 90.2 um tall (1082 um2). Its four bitlines run in metal2 over the 16 rows
 at a 2.7 um pitch, each carrying its 16 access devices, and a VSS line
 runs between the two columns and along the left edge, so that no bitline
@@ -176,7 +176,7 @@ built yet.
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
 | `make layout` | draws the bitslice into build/layout |
 | `make layout-png` | redraws doc/bitslice_layout.png from build/layout/bitslice.gds |
-| `signoff run signoff/bitslice.toml` | signs off the drawn slice: DRC, LVS, extraction, slice_function at five corners and its planted fault (about 95 s) |
+| `signoff run signoff/bitslice.toml` | signs off the drawn slice: DRC, LVS, extraction, slice_function at five corners and its planted fault (about 100 s) |
 | `.ci/run` | CI: install, build, `signoff run` on every configuration in signoff/, `make test`, print signoff/pending |
 
 The whole bench at tt took 2,470 s of CPU time (41 minutes on one thread,
