@@ -1,12 +1,14 @@
 # ISSAR builds, benches and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 SEQUENCER = build/rtl/whole_sequencer
-GENERATED = spice/row_decoder.spice spice/bitslice.spice spice/issar.spice benches/issar_cores.ic
+GENERATED = spice/row_decoder.spice spice/bitslice.spice spice/issar.spice benches/issar_split.spice benches/issar_cores.ic
 
-.PHONY: all setup netlists check-generated whole bench setup-time test signoff clean
+.PHONY: all setup netlists check-generated whole bench setup-time energy test signoff layout layout-png clean
 
 all: $(SEQUENCER)
 
@@ -42,7 +44,7 @@ setup-time:
 	mkdir -p build/setup-time
 	set -e; for corner in ss ff; do \
 	    status=0; \
-	    signoff sim signoff/issar.toml setup --corner $$corner --out build/setup-time/$$corner \
+	    signoff sim benches/offline.toml setup --corner $$corner --out build/setup-time/$$corner \
 	        > build/setup-time/$$corner.log 2>&1 || status=$$?; \
 	    cat build/setup-time/$$corner.log; \
 	    test $$status = 0; \
@@ -51,6 +53,18 @@ setup-time:
 	            || { echo "setup at $$corner printed no $$figure" >&2; exit 1; }; \
 	    done; \
 	done
+
+# Read energy by block group at typical, outside CI (about 6 minutes of CPU)
+energy:
+	signoff sim benches/offline.toml energy --corner tt
+
+# drawn bitslice, from its Magic script into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bitslice.tcl </dev/null
+	test -s build/layout/bitslice.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bitslice.gds doc/bitslice_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
