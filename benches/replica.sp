@@ -43,9 +43,9 @@ Cwl0b wl0 0 5f
 Rwl1 wld1 wl1 100
 Cwl1a wld1 0 5f
 Cwl1b wl1 0 5f
-Crbl rbl 0 5f
-Cbl bl 0 5f
-Cblb blb 0 5f
+Crbl rbl 0 9f
+Cbl bl 0 9f
+Cblb blb 0 9f
 Cwlen wlen 0 10f
 
 * PRE_B, SAE and RSEL0_B wires across the eight slices, with their loads; idle

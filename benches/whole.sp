@@ -22,13 +22,14 @@ aclk [clk_src rst_src q0 q1 q2 q3 q4 q5 q6 q7] [dclk drst dq0 dq1 dq2 dq3 dq4 dq
 
 * trim search and test sequencer (Icarus); the first node of a vector is its top bit
 aseq [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
-+ [dread dword7 dword6 dword5 dword4 dword3 dword2 dword1 dword0
++ [dmargin dread dword7 dword6 dword5 dword4 dword3 dword2 dword1 dword0
 + dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/whole_sequencer"] delay=10p
 
-aout [dclk dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dtest_read dfinished dpass ddone dfail]
-+ [clk_b ce_b we_b a4_b a3_b a2_b a1_b a0_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b trim2_b trim1_b trim0_b
+aout [dclk dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dtrim1 dtrim0 dmargin
++ dtest_read dfinished dpass ddone dfail]
++ [clk_b ce_b we_b a4_b a3_b a2_b a1_b a0_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b trim2_b trim1_b trim0_b margin_b
 + test_read finished pass done fail] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p input_load=1e-15
 
@@ -56,9 +57,10 @@ Xbd7 d7_b 0 0 vbuf vbuf d7 sky130_fd_sc_hd__buf_2
 Xbt0 trim0_b 0 0 vbuf vbuf trim0 sky130_fd_sc_hd__buf_2
 Xbt1 trim1_b 0 0 vbuf vbuf trim1 sky130_fd_sc_hd__buf_2
 Xbt2 trim2_b 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
+Xbmg margin_b 0 0 vbuf vbuf margin sky130_fd_sc_hd__buf_2
 
 * macro
-Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2
+Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 margin
 + q0 q1 q2 q3 q4 q5 q6 q7 vddm 0 issar
 
 * each Q drives a kit inverter and 10 fF of wire

@@ -6,7 +6,7 @@
 // address.
 module whole_sequencer (
     input  wire [9:0]  in,
-    output wire [31:0] out
+    output wire [32:0] out
 );
 
     `include "test_sequence.svh"
@@ -22,6 +22,7 @@ module whole_sequencer (
     wire [2:0] trim;
     wire       done;
     wire       fail;
+    wire       margin;
 
     logic       user_ce;
     logic       user_we;
@@ -53,6 +54,7 @@ module whole_sequencer (
         .addr      (addr),
         .din       (din),
         .trim      (trim),
+        .margin    (margin),
         .done      (done),
         .fail      (fail)
     );
@@ -113,6 +115,6 @@ module whole_sequencer (
         end
     end
 
-    assign out = {read, read_word, ce, we, addr, din, trim, test_read, finished, passed, done, fail};
+    assign out = {margin, read, read_word, ce, we, addr, din, trim, test_read, finished, passed, done, fail};
 
 endmodule

@@ -31,7 +31,7 @@ array set size {
     mg_inv_p    {0.84 0.15}
     mg_nand_n   {0.42 0.15}
     mg_nand_p   {0.42 0.15}
-    mg_couple   {2.0  0.15}
+    mg_couple   {1.4  0.15}
 }
 
 # slice plan (um)

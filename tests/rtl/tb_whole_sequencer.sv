@@ -15,13 +15,14 @@ module tb_whole_sequencer;
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic [7:0] q     = 8'h5A;
-    wire [31:0] out;
+    wire [32:0] out;
 
     whole_sequencer dut (
         .in  ({clk, rst_n, q}),
         .out (out)
     );
 
+    wire       margin    = out[32];
     wire       read      = out[31];
     wire [7:0] read_word = out[30:23];
     wire       ce        = out[22];
@@ -40,6 +41,8 @@ module tb_whole_sequencer;
     // summary counters
     int passed_checks = 0;
     int failed_checks = 0;
+
+    int margin_errors = 0;
 
     task automatic check(input bit condition, input string what);
         if (condition) begin
@@ -148,8 +151,14 @@ module tb_whole_sequencer;
                 if (addr != (search_reads % 2 ? 5'd0 : 5'd15) ||
                     trim != 3'(search_reads / 2) || search_writes != 2)
                     search_errors++;
+                if (d != (search_reads % 2 ? 8'h00 : 8'hFF))
+                    search_errors++;
                 search_reads++;
             end
+
+            // the margin marks the search's reads and nothing else
+            if (margin !== (ce && !we && !done))
+                margin_errors++;
 
             // test writes, each pass starting with rows 0 and 5 of one column
             if (ce && we && done) begin
@@ -228,6 +237,7 @@ module tb_whole_sequencer;
         check(pass === (threshold <= 7 && stuck_word < 0), $sformatf("pass is %b", pass));
         check(early_pass == 0, "pass only with finished");
         check(search_writes == 2 && search_errors == 0, "search accesses");
+        check(margin_errors == 0, "MARGIN is high on the search's reads only");
         check(test_writes == 16, $sformatf("%0d test writes", test_writes));
         check(test_reads == 16, $sformatf("%0d test reads", test_reads));
         check(test_read_edges == 16, $sformatf("test_read high at %0d rising edges", test_read_edges));
