@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 SEQUENCER = build/rtl/whole_sequencer
 GENERATED = spice/row_decoder.spice spice/bitslice.spice spice/issar.spice benches/issar_split.spice benches/issar_cores.ic
 
-.PHONY: all setup netlists check-generated whole bench setup-time energy test signoff layout layout-png clean
+.PHONY: all setup netlists check-generated whole bench setup-time energy sweep-driver crossings test signoff layout layout-png clean
 
 all: $(SEQUENCER)
 
@@ -57,6 +57,26 @@ setup-time:
 # Read energy by block group at typical, outside CI (about 6 minutes of CPU)
 energy:
 	signoff sim benches/offline.toml energy --corner tt
+
+# Crossings of the specification's ranges, outside CI: each block's shortest
+# bench at the four crossing corners of benches/offline.toml, and the whole
+# bench (with the back-to-back write of rows 0 and 5) at ff, -40 C, 1.98 V
+CROSSINGS = ss_hot ff_cold ff_hot_low ff_high_passives
+CROSSING_BENCHES = snm column decoder replica sa_offset
+crossings: $(SEQUENCER)
+	mkdir -p build/crossings
+	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/offline.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || { cat build/crossings/$$bench.$$corner.log; exit 1; }; \
+	    head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done
+	signoff sim benches/offline.toml whole --corner ff_cold --out build/crossings/whole.ff_cold \
+	    > build/crossings/whole.ff_cold.log 2>&1 || { cat build/crossings/whole.ff_cold.log; exit 1; }
+	head -n 1 build/crossings/whole.ff_cold.log
+
+# wordline driver sweep of access and read energy at tt and ss, outside CI
+sweep-driver:
+	$(PYTHON) scripts/sweep_driver.py 2
 
 # drawn bitslice, from its Magic script into build/layout
 layout:

@@ -21,7 +21,8 @@ Xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 Xbwen wen_in 0 0 vdd vdd wen sky130_fd_sc_hd__buf_2
 Xbws0 wen_in 0 0 vdd vdd wsel0 sky130_fd_sc_hd__buf_2
 Xbws1 0 0 0 vdd vdd wsel1 sky130_fd_sc_hd__buf_2
-Xbrs0 0 0 0 vdd vdd rsel0_b sky130_fd_sc_hd__buf_2
+* the read mux turns off as SAE rises, as in the top level
+Xbrs0 sae_in 0 0 vdd vdd rsel0_b sky130_fd_sc_hd__buf_2
 Xbrs1 vdd 0 0 vdd vdd rsel1_b sky130_fd_sc_hd__buf_2
 Xbd d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 
@@ -47,7 +48,7 @@ Cq dout 0 10f
 * cell holds 1, output latch starts at 0
 .ic v(cq)={vdd} v(cqb)=0 v(xsa.l)=0 v(xsa.lb)={vdd}
 
-.save v(wen) v(sae) v(cq) v(dout) v(bl0) v(blb0)
+.save v(wen) v(sae) v(cq) v(dout) v(bl0) v(blb0) v(sbl) v(sblb)
 .tran 10p 50n
 
 * writes: WEN to the cell's Q
@@ -68,6 +69,8 @@ Cq dout 0 10f
 * while the wordline is still up
 .meas tran split find par('v(bl0)-v(blb0)') when v(sae)={vdd/2} rise=1
 .meas tran split_mv param='split*1000'
+.meas tran split_sense find par('v(sbl)-v(sblb)') when v(sae)={vdd/2} rise=1
+.meas tran split_sense_mv param='split_sense*1000'
 .meas tran bl_sae find v(bl0) when v(sae)={vdd/2} rise=1
 .meas tran bl_min min v(bl0) from=1n to=3.3n
 .meas tran kickback_mv param='(bl_sae - bl_min)*1000'

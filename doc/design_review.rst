@@ -5,8 +5,9 @@ The plan was reviewed before any design work by hand arithmetic from the
 kit's models, Liberty and technology file, without simulation. Every case
 below was shown with a concrete failing example and the plan was corrected.
 The last column names the test or run that covers the case, with what it
-gave where it has run (schematic figures). "Still open" marks a cover that
-needs a run or a part not built yet, which stands on the pending list.
+gave where it has run. "Still open" marks a cover that needs a run or a
+part not built yet, which stands on the pending list. R11 to R17 come from
+the review of the first cut and were fixed in the second.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,9 @@ needs a run or a part not built yet, which stands on the pending list.
        914.3 mV at codes 0, 1, 4 and 7). The replica bench at fs (22.7,
        94.4, 205.6 and 833.0 mV) and row bitline_split of the whole bench
        at every corner, which holds at tt, ss, sf and fs and misses at ff
-       (64.8 mV, on the pending list).
+       (64.8 mV, on the pending list). Second cut: the lead is a gate-for-gate
+       copy of the fire path plus eight inverters, and the margin search
+       (R11) absorbs what is left of the residual term.
    * - R2
      - The trim span measured from the replica wordline includes the fire
        delay and gives only 17 % below the mid code.
@@ -40,7 +43,9 @@ needs a run or a part not built yet, which stands on the pending list.
        VDD/2 to SAE at VDD/2 at bit 7, and the code table is re-spaced
        (code 4 at 200 to 280 mV, code 7 over 400 mV).
      - Replica bench at tt, rows trim_span_minus, trim_span_plus and
-       trim_monotonic. The planted decode slip fails trim_monotonic.
+       trim_monotonic (121.1 %, 78.6 % and met in the second cut). The
+       planted swap of the two- and four-load trim switches fails
+       trim_monotonic.
    * - R3
      - A write ends on the clock edge that launches the next inputs, so the
        driver writes the next word into the old row, a new row's NAND3 can
@@ -76,8 +81,9 @@ needs a run or a part not built yet, which stands on the pending list.
      - Serious
      - The whole bench sets minutes = 60, keeps its step at 20 ps and tmax
        at 50 ps, and saves only the nodes it measures.
-     - The CPU time of the whole bench at tt, recorded in the README
-       (2,470 s on one thread).
+     - The CPU time of the whole bench at every corner, recorded in the
+       README. The bench now starts from uic with a supply ramp, uses gear
+       and KLU with a 250 ps tmax, and stops once the test has finished.
    * - R7
      - The split scales with the supply, so a code 1 split of 90 mV at tt
        falls under 80 mV at 1.62 V.
@@ -108,6 +114,77 @@ needs a run or a part not built yet, which stands on the pending list.
      - Whole bench, printing the largest bitline swing beside
        read_energy_pj. The swing is 950 to 965 mV at tt and read_energy
        misses (on the pending list).
+   * - R11
+     - The search never trims: code 0 leaves a readable split of the right
+       sign at every corner, so it passes and code 1 is held everywhere.
+     - Serious
+     - Margin search. While the search reads, MARGIN is asserted and D
+       carries the expected word, and each slice's margin block kicks the
+       sense input that should stay high down by about 45 mV (schematic).
+       The replica's trim adds one, two or four row-bitline loads, a
+       linear table of about 70 mV a code. A zero-margin search was tried
+       first and dropped (design failures, zero-margin search).
+     - Replica bench at every corner: code 0 fails by 39 to 51 mV and the
+       first passing code is 3 or 4 (row trim_code0_fails). Whole bench:
+       the search map and held code at every corner, in the README.
+   * - R12
+     - The long access device kicks the bitline above VDD and the replica
+       bitline skips its dead time, so lead minus fire is 78 to 107 ps and
+       the replica bitline reaches 2.7 to 2.96 V at ff.
+     - Serious
+     - Access devices at l = 0.5. One replica wordline from the row
+       driver's gate types, dropped by RDONE. The lead is a copy of the
+       fire path, no device tuned at one corner. The replica wordline's
+       wire is the extracted bitline's wire.
+     - Replica bench at tt, ss, ff, sf and fs: splits at the bitline ports
+       and the sense inputs, lead minus fire, highest replica bitline 74 to
+       79 mV above VDD (row replica_bitline_over_vdd), highest probed node
+       89 to 101 mV (row node_over_vdd, 100.8 mV at tt, on the pending list).
+   * - R13
+     - The sense node loads the bitline through an always-on read mux and
+       the kickback goes back onto the bitlines.
+     - Serious
+     - The read mux turns off as the SAE latch sets (a NOR3 of WE, the
+       column bit and sael), and the replica's load units are whole row
+       bitlines with their sense nodes.
+     - Column bench (split at the bitline and the sense inputs, kickback);
+       sa_offset from a floating, cell-driven bitline at every corner.
+   * - R14
+     - Extraction moves the bitline load and nothing ties the replica to it;
+       only the input pair is drawn symmetric.
+     - Serious
+     - The replica's wire is the extracted bitline less its devices; the
+       slice is drawn with shields between columns and a mirror-symmetric
+       StrongARM and margin block.
+     - Bitslice configuration: slice_function at every corner on the
+       extraction, bitline_ff 15.6 to 17.3 fF; the whole bench on the
+       extracted slice at every corner.
+   * - R15
+     - The benches can pass a wrong circuit: an unsigned split, two codes
+       exercised, a stiff offset source, a void run on an unchanged word.
+     - Serious
+     - Split signed by the expected data, function by Q at the end of each
+       read, access on changing bits, the search map cross-checked with the
+       held code, a floating cell-driven offset bench.
+     - tests/test_whole_post.py (wrong-sign split, unchanged word, map
+       against held code), tests/test_replica_post.py; sa_offset.
+   * - R16
+     - Read energy 6.94 pJ against 4 pJ.
+     - Minor
+     - Short access devices, one replica wordline, slimmer timing control,
+       sense amplifier and Q driver, read mux off at SAE, the row NAND's
+       WLEN pfet widened so the wordline falls sooner.
+     - The split-supply energy bench (make energy) and the wordline driver
+       sweep (make sweep-driver). Still open: read_energy misses (design
+       failures, read energy).
+   * - R17
+     - The whole bench spends a third of its time on an operating point.
+     - Minor
+     - uic from the cores' .ic with a supply ramp, gear, KLU, a 250 ps
+       tmax, and a stop once the test has finished. trtol stays at 1,
+       because trtol 7 moved the split by about 4 mV and flipped its sign
+       on one circuit.
+     - The whole bench's CPU time at every corner, in the README.
    * - D1
      - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a
        row predecoder wired to the wrong address pair passes every whole

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Every figure is from
-the schematic, in the bench and corner named.
+Each note gives what failed, its cause and the fix. Every figure names its
+bench and corner, and is from the schematic unless it says extracted.
 
 Sense amplifier offset over its limit
 -------------------------------------
@@ -28,51 +28,94 @@ With WEN low, both write-driver outputs floated. In the column bench the
 falling WEN coupled the low side of the last write below ground. Two small
 pfets gated by WEN now hold both outputs at VDD between writes.
 
-Replica wordline lead
----------------------
-The replica wordline is meant to lead the row wordline by the time the fire
-path takes (detector, SAE latch, two-stage driver), so that the code sets
-the split alone. With WLEN built as an exact copy of that path, the replica
-bench at tt gave splits of 111, 191, 324 and 941 mV at codes 0, 1, 4 and 7,
-against targets of 40 to 70, 130 to 160, 200 to 280 and over 400 mV. The
-copy is faster than the real fire path, because the detector and the SAE
-latch see slow edges from the replica bitline and carry the SAE wire. Two
-more inverters in the copy overshot (23, 102, 235 and 917 mV). The first
-stage of the copy now has a 0.35 um nfet, which slows its falling edge just
-enough. `signoff sim signoff/issar.toml replica --corner tt` now gives
-61.6, 141.4, 274.5 and 928 mV, all inside their targets, with a
-sense-enable span of 45.1 % below and 183 % above code 4.
+Replica wordline lead (first cut)
+---------------------------------
+The first cut's replica wordline led the row wordline through a copy of the
+fire path whose first nfet was lengthened to 0.35 um, tuned until the splits
+at codes 0, 1, 4 and 7 met their targets at tt. That tuning held at one
+corner only, and with the long access device the replica skipped the
+bitline's dead time, so lead minus fire was 78 to 107 ps against 20 ps. The
+lead chain is now a gate-for-gate copy of the fire path, behind eight
+minimum inverters, and the search absorbs the residual (see the margin
+search below).
 
-That bench then left PRE_B with only two precharges and WLEN without its
-wire, so precharge let go and the row wordline rose sooner than in the top
-level. With PRE_B carrying the sixteen precharges and the wire of the top
-level, and WLEN its 10 fF, the same command gives 41.5, 117.8, 252.4 and
-914.3 mV and spans of 47.0 % and 190.9 %. Code 1 is now under its 130 to
-160 mV target, in line with the 96.7 to 122.7 mV that the whole bench gives
-at tt; the fix of the low split at the fast corner below takes it up.
+Search that never trimmed
+-------------------------
+With code 0 leaving a readable split of the right sign at every corner
+(41.5 mV at tt, 8.7 mV at ff in the replica bench), the search held code 1
+everywhere and the split at ff was 64.8 mV. The replica column was rebuilt:
+nine cells on one replica wordline, and TRIM0 to TRIM2 adding one, two and
+four row-bitline loads (MIM capacitors switched at their bottom plate), a
+linear table of about 70 mV a code. The search now reads with a margin (next
+note). `signoff sim signoff/issar.toml replica --corner C` gives code 0
+failing by 39 to 51 mV and the first passing code 3 or 4 at every corner.
+
+Zero-margin search passed on a balanced sense amplifier
+-------------------------------------------------------
+The first try of the new replica kept the zero-margin search and added
+lead until code 0 fired SAE before the row wordline rose. In scratch runs of
+the replica bench, codes whose split at SAE was 0 mV to within 1 mV still
+passed both reads at tt, ff and fs: with nothing on its inputs the latch
+resolved from its own history, opposite to its last output, which is what
+the search's alternating reads expect. The split also grew convexly at the
+start of the development, so the held code landed anywhere from 31 to
+286 mV. The search now asserts MARGIN on its reads and drives D with the
+expected word, and each slice's margin block kicks the sense input that
+should stay high down by about 45 mV (schematic; 65 to 85 mV on the
+extracted slice with 2 um couplers, before they were cut to 1.4 um). A
+balanced or barely developed read then fails for certain, and the first
+pass sits past the convex start.
+
+Replica bitline below ground
+----------------------------
+With all nine replica cells on until SAE cleared the replica wordline, the
+replica bitline went to ground at low codes, and the wordline's fall then
+coupled it to -0.25 V at tt (scratch replica runs). The replica wordline now
+drops one NAND after RDONE, and its driver's pull-down is a normal device.
+
+Wordline cut from the SAE latch
+-------------------------------
+To shorten the bitline swing, WLEN's last stage was made a NOR with sael,
+so the wordlines fell one gate after the SAE latch set. At low codes sael
+then came before the row wordline had risen, the wordline was cut short,
+and the first passing code moved up to 5 at tt and 7 at ff and sf, leaving
+no headroom. The NOR was taken out again; WLEN is the SAE driver's copy,
+and the row NAND's WLEN pfet is 2 um so the wordline falls about 220 ps
+after SAE at tt.
+
+Sense inputs above VDD
+----------------------
+The read pass pfets turning off at SAE inject their channel charge into
+the isolated sense inputs, on top of the lift from precharge release. The
+replica bench's highest probed node is 89 to 101 mV above VDD over the five
+corners (100.8 mV at tt), against the 100 mV that no node may exceed. The
+row node_over_vdd stands on the pending list.
 
 Read energy over its limit (open)
 ---------------------------------
-`signoff sim signoff/issar.toml whole --corner tt` gives 5.98 to 6.94 pJ a
-test read against the specification's 4 pJ. A one-off copy of that run's
-deck, not kept in the repository, stopped at 200 ns and with each block on
-its own 0 V supply branch, split the charge of a search read at tt as: timing control 1.9 to 2.0 pJ, row decoder with its
-wordline 1.7 to 1.9 pJ, the eight sense amplifiers with their Q drivers 1.2
-to 1.5 pJ, replica column 1.0 pJ, precharge 0.5 pJ, input latches 0.1 pJ.
-The architecture's allocation is 0.8, 0.6, 1.2, 0.1 and 0.4 pJ. The causes
-are the wide pfets of the clock, replica and fire-path copy stages
-(5 to 6 um) and the load of 32 long access devices on every wordline and
-the drivers sized for it. The fix, still to be made, starts with the
-replica column and the timing control. The row stays on the pending list.
+The specification holds read energy at 4 pJ at tt on the whole circuit.
+Three recorded attempts:
 
-Bitline split low at the fast corner (open)
--------------------------------------------
-The whole bench holds code 1 at every corner. Its split at sense-enable is
-96.7 to 122.7 mV at tt, 153.9 to 172.2 mV at ss, 136.0 to 175.1 mV at sf and
-85.4 to 93.5 mV at fs, but 64.8 to 74.6 mV at ff against 80 mV. The search
-keeps the first passing code plus one, and at ff the first passing code is
-0 with code 1 one step above it; the ratio between the ss and ff splits at
-code 1 is about 2.4, inside the 3.1 of the 80 to 250 mV window. The fix,
-still to be made, raises the code 1 split by about a quarter, through the
-replica lead or the code table, without taking ss over 250 mV. The row stays
-on the pending list.
+1. First cut, schematic: 6.94 pJ (`signoff sim signoff/issar.toml whole
+   --corner tt`). The review's estimate put about 3.3 pJ of that in timing
+   control, the decoder and wordlines, and the replica column.
+2. Second cut, schematic: 4.59 pJ (`make energy`, split-supply bench at tt,
+   code 5): control 1.85, slices 1.89, replica 0.43, decoder and wordlines
+   0.37, input latches 0.05 pJ. The access device went from l = 2.0 to
+   0.5 um, the replica to one coded wordline and nine cells, the read mux
+   turns off at SAE, and the sense amplifier and Q driver were halved.
+3. Second cut with the extracted slice in all eight bits: 6.10 pJ (same
+   bench): control 2.30, slices 2.70, decoder and wordlines 0.61, replica
+   0.44, input latches 0.05 pJ. The drawn slice adds about 0.8 pJ of its
+   own wire and diffusion, and its control and wordline inputs carry more
+   than the schematic estimates, which costs the control chains and the
+   row driver about 0.7 pJ more.
+
+Cause: the control lines run across all eight slices and switch every
+cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's
+precharge restores both bitlines of both columns. What is left to try: one
+precharge pulse on the selected column pair only, control drivers sized to
+the extracted loads, and the bitline swing cut by dropping the wordline
+from the SAE latch once the lead covers the wordline's rise (the first try
+of that cut the wordline short, see above). The row stays on the pending
+list with its best figure, 6.10 pJ extracted.

@@ -1,0 +1,123 @@
+Design notes
+============
+
+These notes give the reasons behind the second cut's main choices. Every
+figure names its run and says whether it comes from the schematic or from
+the macro with the extracted slice.
+
+Trim: margin search with a linear table
+---------------------------------------
+The search keeps the first passing code plus one, so it only trims if the
+shortest code fails for a part with no offset. Two ways to get there were
+open: fire SAE at code 0 before the selected cell has developed a split and
+keep a zero-margin search, or read with a known margin during the search.
+
+We built the zero-margin version first and dropped it, for two reasons
+seen in scratch runs of the replica bench. A read whose split is 0 mV does
+not fail for certain: the StrongARM then resolves from its own history, and
+at tt, ff and fs it came out opposite to its last output, which is exactly
+what the search's alternating reads of 0xFF and 0x00 expect. The split also
+grows slowly at first (wordline rise, cell current, read mux), so the first
+passing code can sit anywhere in that convex start and the held code landed
+between 31 and 286 mV over the corners.
+
+With the margin, every bit reads against about 50 mV during the search
+(MARGIN high, D carrying the expected word; each slice's margin block kicks
+the sense input that should stay high down through two 1.4 um overlap
+couplers). A balanced read now fails for certain, and the first pass lies
+past the convex start. The table is linear because the held split is then
+between the margin plus one step and the margin plus two steps, and one
+step of about 65 mV keeps that inside 80 to 250 mV with room for the
+corners. Binary-weighted loads switched by TRIM0 to TRIM2 give the linear
+table with no decoder and are monotonic by construction; the planted swap
+of two of them (tests/faults/replica_load_swap.patch) breaks that and
+fails trim_monotonic.
+
+Replica bench results (schematic, `signoff sim signoff/issar.toml replica
+--corner C`): code 0's sense inputs sit 39 to 51 mV against the expected
+data with the margin, the first passing code is 3 at tt, ss, sf and fs and
+4 at ff, and the plain split at the held code is 107 mV (tt), 153 (ss),
+103 (ff), 124 (sf) and 91 (fs). Lead minus fire at code 0 is 84 to 154 ps,
+the deliberate head start that makes code 0 fail.
+
+The margin is a capacitive kick, so it scales with VDD and with the ratio
+of the couplers' overlap to the sense node and bitline. The extracted slice
+gives 52 to 68 mV over the corners (bitslice configuration, slice.margin_mv).
+
+Wordline driver
+---------------
+The row driver is a NAND3 and one inverter. The NAND's WLEN pfet is 2 um,
+the other two 1 um, so the wordline falls soon after WLEN; the inverter's
+size was swept against access and read energy.
+
+`make sweep-driver` (scripts/sweep_driver.py) scales the inverter's nfet
+and pfet together by 0.5, 0.75, 1 and 1.5 around DRIVER = (3.5, 8.0) um,
+runs the split-supply energy bench (code 5, extracted slice) at tt and ss
+on each, normalises access and read energy by their best value over the
+sweep at the same corner, and sums them with equal weights, the
+weighted-sum formulation of multi-objective geometric programming
+(Optimizing Weight Factors in Multi-Objective Geometric Programming). The
+run of 2026-12-26 (2,904 s of CPU over the eight points) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver scale
+     - Corner
+     - Access (ns)
+     - Read energy (pJ)
+     - Weighted sum
+   * - 0.5
+     - tt
+     - 1.589
+     - 5.827
+     - 1.002
+   * - 0.5
+     - ss
+     - 2.406
+     - 4.741
+     - 1.002
+   * - 0.75
+     - tt
+     - 1.583
+     - 6.010
+     - 1.016
+   * - 0.75
+     - ss
+     - 2.400
+     - 4.965
+     - 1.024
+   * - 1
+     - tt
+     - 1.583
+     - 6.102
+     - 1.024
+   * - 1
+     - ss
+     - 2.398
+     - 5.073
+     - 1.035
+   * - 1.5
+     - tt
+     - 1.589
+     - 6.184
+     - 1.033
+   * - 1.5
+     - ss
+     - 2.400
+     - 5.194
+     - 1.048
+
+Access hardly moves (within 0.4 %), because the replica and the SAE path
+time the read and the wordline only has to be up before SAE; energy falls
+by 4.5 % at tt from scale 1 to 0.5. The weighted sum therefore picks the
+smallest driver tried, at the edge of the sweep. We keep scale 1 in this
+cut: the sweep does not measure the split at the held code, which a slower
+wordline lowers at the bench's first-passing codes, and the whole bench at
+the five corners was already running on scale 1. Scale 0.5 saves 0.27 pJ
+of the 2.1 pJ that read energy misses by, and is the first step of its next
+attempt, with the split at the held code as a constraint of the sweep.
+
+Run time of the whole bench
+---------------------------
+RUNTIME_NOTES
