@@ -60,19 +60,24 @@ energy:
 
 # Crossings of the specification's ranges, outside CI: each block's shortest
 # bench at the four crossing corners of benches/offline.toml, and the whole
-# bench (with the back-to-back write of rows 0 and 5) at ff, -40 C, 1.98 V
+# bench at ff, -40 C, 1.98 V with WL0 and D at the driver measured over the
+# back-to-back write of rows 0 and 5
 CROSSINGS = ss_hot ff_cold ff_hot_low ff_high_passives
 CROSSING_BENCHES = snm column decoder replica sa_offset
 crossings: $(SEQUENCER)
 	mkdir -p build/crossings
-	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/offline.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-	        > build/crossings/$$bench.$$corner.log 2>&1 || { cat build/crossings/$$bench.$$corner.log; exit 1; }; \
+	failed=""; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim -j 1 benches/offline.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || failed="$$failed $$bench.$$corner"; \
 	    head -n 1 build/crossings/$$bench.$$corner.log; \
-	done; done
-	signoff sim benches/offline.toml whole --corner ff_cold --out build/crossings/whole.ff_cold \
-	    > build/crossings/whole.ff_cold.log 2>&1 || { cat build/crossings/whole.ff_cold.log; exit 1; }
-	head -n 1 build/crossings/whole.ff_cold.log
+	done; done; \
+	signoff sim -j 1 benches/offline.toml whole_r3 --corner ff_cold --out build/crossings/whole_r3.ff_cold \
+	    > build/crossings/whole_r3.ff_cold.log 2>&1 || failed="$$failed whole_r3.ff_cold"; \
+	grep "wl0_d_gap_ns = " build/crossings/whole_r3.ff_cold/spec/whole_r3/ff_cold/post.log \
+	    || failed="$$failed whole_r3.ff_cold(no wl0_d_gap_ns)"; \
+	head -n 1 build/crossings/whole_r3.ff_cold.log; \
+	if [ -n "$$failed" ]; then echo "crossings that failed or missed a row:$$failed (logs in build/crossings)" >&2; exit 1; fi
 
 # wordline driver sweep of access and read energy at tt and ss, outside CI
 sweep-driver:

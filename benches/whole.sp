@@ -85,15 +85,21 @@ Cq7 q7 0 10f
 + v(xissar.sbl0) v(xissar.sblb0) v(xissar.sbl1) v(xissar.sblb1) v(xissar.sbl2) v(xissar.sblb2) v(xissar.sbl3) v(xissar.sblb3) v(xissar.sbl4) v(xissar.sblb4) v(xissar.sbl5) v(xissar.sblb5) v(xissar.sbl6) v(xissar.sblb6) v(xissar.sbl7) v(xissar.sblb7)
 + v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
++ v(xissar.wld0) v(xissar.d0_l)
 
-* Gear and KLU, which takes about half the time of Sparse here. We leave
+* Gear with ngspice's default Sparse solver. KLU took about half the time at
+* 25 C, but at 85 C (ff and fs) it leaves microvolt noise on the models'
+* internal body nodes, which holds the step near 2 ps while the circuit is
+* idle and stopped the ff run at 30 ns (time step too small); Sparse runs
+* the same 4 ns at fs in 58 points (design failures, whole bench run time
+* at 85 C). We leave
 * trtol at the 1 that the XSPICE devices impose, because xtrtol=7 moved
 * access by 2 % and the split by 4 mV, enough to turn the sign of a small
 * split. The 250 ps tmax only bounds the idle stretches, since every edge is
 * stepped by its truncation error. The run stops 25 ns after the test has
 * finished, which takes in the last read's end at whatever code the search
 * holds.
-.option method=gear klu
+.option method=gear
 .csparam half={vdd/2}
 .control
 set num_threads=1
@@ -127,5 +133,8 @@ set wr_vecnames
 wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7
 + v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
+* WL0 at its driver and bit 0's D at the write driver, for the back-to-back
+* write of rows 0 and 5 (benches/r3_post.py)
+wrdata r3.dat v(xissar.wld0) v(xissar.d0_l)
 .endc
 .end

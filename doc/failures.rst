@@ -91,6 +91,25 @@ replica bench's highest probed node is 89 to 101 mV above VDD over the five
 corners (100.8 mV at tt), against the 100 mV that no node may exceed. The
 row node_over_vdd stands on the pending list.
 
+Whole bench run time at 85 C
+----------------------------
+With the extracted slice in all eight bits, the whole bench at ff stopped
+at 30.25 ns of 1200 ns after 4,384 s of CPU, with "timestep too small" on a
+decoder node, and the fs run was still below 1 ns after minutes. Its
+output showed about 200 time points a nanosecond while the circuit sat idle
+in reset. Short decks of the first 1.5 to 12 ns at fs (run folders under
+/tmp, not kept) took these to pieces: the schematic slice at 85 C and the
+extracted slice at 25 C each ran 12 ns in about 7 s of transient; the
+extracted slice at 85 C crawled with or without its capacitors, with
+`set xtrtol=7`, and with trap in place of gear. A raw dump of all nodes
+showed the step held near 2 ps (0.24 ps at its least) by microvolt chatter
+on the transistor models' internal body nodes (the kit's models use the
+body resistor network), in the decoder and the slices alike. The same deck
+with ngspice's default Sparse solver in place of KLU ran the 4 ns in 58
+time points. Cause: KLU's solution of this matrix at 85 C is noisy at the
+microvolt level, and the step control follows the noise. Fix: the whole
+bench uses Sparse at every corner (benches/whole.sp says why).
+
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
