@@ -50,12 +50,15 @@ Xbd5 dodd_in 0 0 vbuf vbuf d5 sky130_fd_sc_hd__buf_2
 Xbd6 deven_in 0 0 vbuf vbuf d6 sky130_fd_sc_hd__buf_2
 Xbd7 dodd_in 0 0 vbuf vbuf d7 sky130_fd_sc_hd__buf_2
 
-* trim code 1, the code the search holds at every corner
+* trim code 5, the highest code that the search holds over the five
+* corners (the replica bench's first passing code plus one), so each read
+* has its latest SAE; MARGIN stays low, as in normal use
 Xbt0 vbuf 0 0 vbuf vbuf trim0 sky130_fd_sc_hd__buf_2
 Xbt1 0 0 0 vbuf vbuf trim1 sky130_fd_sc_hd__buf_2
-Xbt2 0 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
+Xbt2 vbuf 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
+Xbmg 0 0 0 vbuf vbuf margin sky130_fd_sc_hd__buf_2
 
-Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2
+Xissar clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 margin
 + q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 issar
 
 * each Q drives a kit inverter and 10 fF of wire

@@ -4,9 +4,15 @@
 // inputs we export, for the bench's measure, a read flag and the word that
 // the read on the ports must return, which is the last word written to its
 // address.
+// The 33 outputs leave on two ports, because ngspice's Icarus shim
+// (ivlng) holds a port's value in one 32-bit word and loops for ever on the
+// first change of a wider one (design failures, whole bench that never
+// ended). The deck sees the ports' bits in order, out_hi's top bit first, so
+// {out_hi, out_lo} is the vector that the deck's node list names.
 module whole_sequencer (
     input  wire [9:0]  in,
-    output wire [32:0] out
+    output wire [16:0] out_hi,
+    output wire [15:0] out_lo
 );
 
     `include "test_sequence.svh"
@@ -115,6 +121,6 @@ module whole_sequencer (
         end
     end
 
-    assign out = {margin, read, read_word, ce, we, addr, din, trim, test_read, finished, passed, done, fail};
+    assign {out_hi, out_lo} = {margin, read, read_word, ce, we, addr, din, trim, test_read, finished, passed, done, fail};
 
 endmodule

@@ -79,11 +79,12 @@ the review of the first cut and were fixed in the second.
      - The whole run can take 10 to 35 minutes a corner, over a bench's
        default limit, and a 1 ps step would take hours.
      - Serious
-     - The whole bench sets minutes = 60, keeps its step at 20 ps and tmax
-       at 50 ps, and saves only the nodes it measures.
+     - The whole bench keeps its step at 20 ps, saves only the nodes it
+       measures, starts from uic with a supply ramp, uses gear with a
+       250 ps tmax and stops once the test has finished; with the extracted
+       slice in all eight bits it sets minutes = 180.
      - The CPU time of the whole bench at every corner, recorded in the
-       README. The bench now starts from uic with a supply ramp, uses gear
-       and KLU with a 250 ps tmax, and stops once the test has finished.
+       README.
    * - R7
      - The split scales with the supply, so a code 1 split of 90 mV at tt
        falls under 80 mV at 1.62 V.
@@ -180,10 +181,12 @@ the review of the first cut and were fixed in the second.
    * - R17
      - The whole bench spends a third of its time on an operating point.
      - Minor
-     - uic from the cores' .ic with a supply ramp, gear, KLU, a 250 ps
-       tmax, and a stop once the test has finished. trtol stays at 1,
-       because trtol 7 moved the split by about 4 mV and flipped its sign
-       on one circuit.
+     - uic from the cores' .ic with a supply ramp, gear, a 250 ps tmax,
+       and a stop once the test has finished. trtol stays at 1, because
+       trtol 7 moved the split by about 4 mV and flipped its sign on one
+       circuit. The solver is ngspice's default Sparse: KLU, twice as fast
+       at 25 C, stalled at 85 C with the extracted slice (design failures,
+       whole bench run time at 85 C).
      - The whole bench's CPU time at every corner, in the README.
    * - D1
      - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a

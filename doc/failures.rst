@@ -91,6 +91,20 @@ replica bench's highest probed node is 89 to 101 mV above VDD over the five
 corners (100.8 mV at tt), against the 100 mV that no node may exceed. The
 row node_over_vdd stands on the pending list.
 
+Whole bench that never ended
+----------------------------
+Once MARGIN joined the sequencer's outputs, its output port grew to 33
+bits, and no whole run finished: CI's tt run was stopped at 60 minutes, and
+five runs on Sparse were still going after 100 minutes of CPU each. A
+debugger attached to a running ngspice found it inside the Icarus shim's
+step(), with a bit counter incrementing through billions of counts while
+the Verilog thread waited. The shim holds a port's value in one 32-bit word,
+so on a 33-bit port its loop over the changed bits never ends; a short deck
+of the sequencer alone on its bridges hung the same way at the first access
+(60 ns) and ran through 300 ns once the port was split. Fix: the sequencer
+drives two ports of 17 and 16 bits, in the same order, so the deck's node
+list is unchanged; its Icarus test reads them the same way.
+
 Whole bench run time at 85 C
 ----------------------------
 With the extracted slice in all eight bits, the whole bench at ff stopped

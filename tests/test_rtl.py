@@ -47,3 +47,28 @@ def test_sequencer_compiles_for_ngspice(tmp_path):
                              "rtl/trim_search.sv", "benches/whole_sequencer.sv"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0 and image.exists(), result.stderr
+
+
+def test_sequencer_runs_in_ngspice(tmp_path):
+    """The sequencer under d_cosim: two writes from 60 ns, margin reads from 100 ns, code 1 from 140 ns.
+
+    With Q held low every search read fails, so the search steps to code 1
+    after the two reads of code 0. A port wider than the Icarus shim's 32
+    bits made this deck hang at the first access, so a time-out fails here.
+    """
+    image = tmp_path / "whole_sequencer"
+    result = subprocess.run(["iverilog", "-g2012", "-I", "tests/cases", "-o", str(image),
+                             "rtl/trim_search.sv", "benches/whole_sequencer.sv"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    deck = tmp_path / "cosim.sp"
+    deck.write_text((ROOT / "tests/cases/cosim_sequencer.sp").read_text().replace("SEQUENCER_IMAGE", str(image)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {name: float(value) for name, value in
+             re.findall(r"^(ce_rise|margin_rise|trim0_rise)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    assert set(found) == {"ce_rise", "margin_rise", "trim0_rise"}, result.stdout
+    assert found["ce_rise"] == pytest.approx(60.1e-9, abs=0.1e-9)
+    assert found["margin_rise"] == pytest.approx(100.1e-9, abs=0.1e-9)
+    assert found["trim0_rise"] == pytest.approx(140.1e-9, abs=0.1e-9)

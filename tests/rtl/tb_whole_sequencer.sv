@@ -19,7 +19,8 @@ module tb_whole_sequencer;
 
     whole_sequencer dut (
         .in  ({clk, rst_n, q}),
-        .out (out)
+        .out_hi (out[32:16]),
+        .out_lo (out[15:0])
     );
 
     wire       margin    = out[32];

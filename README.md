@@ -53,20 +53,19 @@ SAE stays low and Q keeps the last read. A cycle with CE low does nothing.
 
 CE, WE, MARGIN, A and D must be held from before CLK rises until CLK
 falls. The whole bench changes them on the falling clock edge, 10 ns ahead
-of the rising one. The setup bench (`make setup-time`) finds the shortest
-set-up of each input group at ss and ff, from the group's last pin at VDD/2
-to CLK at VDD/2. A negative set-up means the input may still change after
-CLK rises, because A, D and WE are caught only when precharge turns off, a
-few gates after the clock. These figures come from the schematic, from a
-run on the circuit before the second cut's timing changes, and have not been
-repeated since.
+of the rising one. The setup bench (`make setup-time`, or `signoff sim -j 1
+benches/offline.toml setup --corner C`) finds the shortest set-up of each
+input group at ss and ff, from the group's last pin at VDD/2 to CLK at
+VDD/2, on the macro with the extracted slice and trim code 5. A negative
+set-up means the input may still change after CLK rises, because A, D and
+WE are caught only when precharge turns off, a few gates after the clock.
 
 | Input | Change tested | ss | ff |
 |---|---|---|---|
-| CE | 0 to 1 (a read must happen) and 1 to 0 (none may) | 0.142 ns | 0.071 ns |
-| WE | 0 to 1 (a write must happen) and 1 to 0 (none may) | -0.284 ns | -0.180 ns |
-| A0 to A4 | address 10 to 21, read after a write of 21 | -0.226 ns | -0.141 ns |
-| D0 to D7 | 0x55 to 0xAA, written and read back | -0.365 ns | -0.220 ns |
+| CE | 0 to 1 (a read must happen) and 1 to 0 (none may) | 0.170 ns | 0.071 ns |
+| WE | 0 to 1 (a write must happen) and 1 to 0 (none may) | -0.353 ns | -0.149 ns |
+| A0 to A4 | address 10 to 21, read after a write of 21 | -0.504 ns | -0.276 ns |
+| D0 to D7 | 0x55 to 0xAA, written and read back | -0.516 ns | -0.275 ns |
 
 ## Trim
 
