@@ -33,12 +33,15 @@ table with no decoder and are monotonic by construction; the planted swap
 of two of them (tests/faults/replica_load_swap.patch) breaks that and
 fails trim_monotonic.
 
-Replica bench results (schematic, `signoff sim signoff/issar.toml replica
---corner C`): code 0's sense inputs sit 39 to 51 mV against the expected
-data with the margin, the first passing code is 3 at tt, ss, sf and fs and
-4 at ff, and the plain split at the held code is 107 mV (tt), 153 (ss),
-103 (ff), 124 (sf) and 91 (fs). Lead minus fire at code 0 is 84 to 154 ps,
-the deliberate head start that makes code 0 fail.
+Replica bench results (schematic parts, `signoff sim -j 1
+signoff/issar.toml replica --corner C`): code 0's sense inputs sit 40 to
+53 mV against the expected data with the margin, the first code with a
+positive split under the margin is 3 at tt, ss, ff and fs and 2 at sf (at
+ff by 0.1 mV), and lead minus fire at code 0 is 59 to 135 ps, the
+deliberate head start that makes code 0 fail. The whole bench with the
+extracted slice, whose sense amplifiers decide each read, passes first at
+code 4 and holds code 5 at every corner, with its lowest split 81.8 mV (ff)
+to 144.9 mV (ss) (README, trim).
 
 The margin is a capacitive kick, so it scales with VDD and with the ratio
 of the couplers' overlap to the sense node and bitline. The extracted slice
@@ -192,17 +195,44 @@ high), ff at -40 C and 1.98 V (ff_cold, res and cap low), ff at 85 C and
      - 6.48
      - 6.35
 
-The crossings miss one limit: the bitline and the sense inputs rise more
-than 100 mV above VDD at 1.98 V (ff_cold and ff_high_passives), as they do
-at the locked corners (the column bench gives 102.8 mV at tt and 121.5 mV
-at ff). The cause is the same charge injection at the read pass pfets'
+The block benches at the crossings miss one limit: BL0 (column bench) and
+the highest probed node (replica bench) rise more than 100 mV above VDD at
+1.98 V (ff_cold and ff_high_passives), as they do at the locked corners
+(the column bench gives 102.8 mV at tt and 121.5 mV at ff). The cause is the same charge injection at the read pass pfets'
 turn-off and the precharge release (design failures, sense inputs above
 VDD); the case stands on the pending list with the row node_over_vdd
 rather than as a new row. The back-to-back write of R3 at ff_cold runs in
 the whole bench with WL0 at its driver and bit 0's D at the write driver
 measured (`signoff sim -j 1 benches/offline.toml whole_r3 --corner
-ff_cold`, benches/r3_post.py): R3_RESULT
+ff_cold`, benches/r3_post.py). It passes (held code 5, all 16 test reads
+right, 1,420 s of CPU), and D at the write driver changes 0.333 ns after WL0
+falls at its driver, over the nine changes that follow a WL0 pulse. Before
+the WLEN fix the same run gave -0.107 ns: D changed under the wordline
+pulse that WLEN let through at the start of precharge (design failures,
+wordline pulse in precharge). Its lowest split is 76.4 mV, under the 80 mV
+of bitline_split, and stands on the pending list.
 
 Run time of the whole bench
 ---------------------------
-RUNTIME_NOTES
+The first cut's whole bench started from an operating point that took
+about 955 s of CPU at tt by gmin stepping. The deck now starts with `uic`
+from the cores' .ic under a 5 ns supply ramp, uses gear with a 250 ps
+tmax, saves only the nodes it measures and stops 25 ns after the test has
+finished. On the first cut's schematic at tt, runs of an earlier session
+(folders not kept) took 7,896 s of CPU with the old deck and 833 to
+1,021 s with the new settings, with the same figures. `set xtrtol=7`,
+which lifts the trtol of 1 that any XSPICE device imposes, moved access by
+2 % and the split by 4 mV there, so the deck keeps trtol at 1.
+
+With the extracted slice in all eight bits, two more things came up. KLU
+stalled at 85 C (design failures, whole bench run time at 85 C), so the
+deck uses Sparse. And the sequencer's 33-bit output port hung ngspice's
+Icarus shim at the first access (design failures, whole bench that never
+ended); it now has two ports. The five corners then took 1,326 to 1,525 s of
+CPU each (`/usr/bin/time -v signoff sim -j 1 signoff/issar.toml whole
+--corner C`, five at once on the 8-core machine), against the aim of
+15 minutes a corner. The test itself (the search, eight words, checkerboard
+and inverse at 50 MHz) is not shortened, and the circuit is about 2,800
+transistors, each with the kit's body resistor network, and 6,400
+capacitors, most of them extracted, so the aim and the 150 minutes of
+CPU for the whole of CI are missed and stand on the pending list.

@@ -52,12 +52,15 @@ the review of the first cut and were fixed in the second.
        open while WLEN is high, and a rising CE can cut a runt clock.
      - Serious
      - A, D and WE pass through latches that are open only while precharge
-       is on. CE has its own latch, open while CLK is low.
+       is on. CE has its own latch, open while CLK is low. WLEN is also
+       held shut from the clock's fall, since the probe below found it
+       reopening at the start of precharge.
      - The back-to-back write of a word and its complement to rows 0 and 5
        of one column, kept in the test sequence under tests/cases and run
-       in the whole bench, which passes at all five corners. Still open:
-       the case at ff, -40 C, 1.98 V, with WL0 and D at the driver
-       probed.
+       in the whole bench, which passes at all five corners; the whole bench
+       at ff, -40 C, 1.98 V (whole_r3 in benches/offline.toml) passes with
+       D at the write driver changing 0.333 ns after WL0 falls at its
+       driver (benches/r3_post.py, tests in tests/test_r3_post.py).
    * - R4
      - The first read of the inverse pass expects the word that Q already
        holds, so no output toggles and the access measure finds nothing.

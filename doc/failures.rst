@@ -83,13 +83,29 @@ no headroom. The NOR was taken out again; WLEN is the SAE driver's copy,
 and the row NAND's WLEN pfet is 2 um so the wordline falls about 220 ps
 after SAE at tt.
 
+Wordline pulse in precharge
+---------------------------
+The whole bench's probe of WL0 at its driver (r3.dat, written at every
+corner) showed, after every read of row 0, a second WL0 pulse of about
+200 ps starting 0.85 ns after CLK fell (tt; 0.64 ns at ff, -40 C, 1.98 V),
+with the address latches already open and bit 0's D changing 107 to 181 ps
+before it ended. Cause: WLEN was NOR(copy2, sael), with copy2 the clock ten
+gates late through the lead chain; the real sael clears as soon as the
+clock falls, so WLEN reopened until copy2 caught up. Every read paid for a
+second row activation against precharging bitlines, and the back-to-back
+write case of R3 had its data change under an open wordline. Fix: clki_b
+is a third input of that NOR, so WLEN stays shut from the clock's fall;
+the three pfets in series are 4.5 um to keep the lead's rise.
+
 Sense inputs above VDD
 ----------------------
 The read pass pfets turning off at SAE inject their channel charge into
 the isolated sense inputs, on top of the lift from precharge release. The
-replica bench's highest probed node is 89 to 101 mV above VDD over the five
-corners (100.8 mV at tt), against the 100 mV that no node may exceed. The
-row node_over_vdd stands on the pending list.
+replica bench's highest probed node is 90.5 to 100.9 mV above VDD over the
+five corners (100.4 mV at tt and 100.9 mV at ff), against the 100 mV that no
+node may exceed; the column bench's BL0 at SAE is 121.5 mV over VDD at ff,
+and the crossings at 1.98 V reach 108 to 122 mV (doc/design_notes.rst,
+crossings). The row node_over_vdd stands on the pending list.
 
 Whole bench that never ended
 ----------------------------
@@ -127,7 +143,7 @@ bench uses Sparse at every corner (benches/whole.sp says why).
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
-Three recorded attempts:
+Four recorded attempts:
 
 1. First cut, schematic: 6.94 pJ (`signoff sim signoff/issar.toml whole
    --corner tt`). The review's estimate put about 3.3 pJ of that in timing
@@ -144,6 +160,12 @@ Three recorded attempts:
    than the schematic estimates, which costs the control chains and the
    row driver about 0.7 pJ more.
 
+4. The WLEN fix (wordline pulse in precharge, above), with the extracted
+   slice: 5.16 pJ (same bench): control 1.80, slices 2.50, replica 0.44,
+   decoder and wordlines 0.37, input latches 0.05 pJ. The whole bench at
+   tt gives 5.32 pJ on average over its 16 test reads and 5.95 pJ at most
+   (`signoff sim -j 1 signoff/issar.toml whole --corner tt`).
+
 Cause: the control lines run across all eight slices and switch every
 cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's
 precharge restores both bitlines of both columns. What is left to try: one
@@ -151,4 +173,5 @@ precharge pulse on the selected column pair only, control drivers sized to
 the extracted loads, and the bitline swing cut by dropping the wordline
 from the SAE latch once the lead covers the wordline's rise (the first try
 of that cut the wordline short, see above). The row stays on the pending
-list with its best figure, 6.10 pJ extracted.
+list with its best figure, 5.95 pJ on the whole bench with the extracted
+slice.

@@ -99,10 +99,20 @@ XMC2AN copy2 copy1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 
 XMC2BN copy2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMC2AP ncp2 copy1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 XMC2BP copy2 VSS ncp2 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
+* copy3 = NOR3(copy2, sael, clki_b). The real sael clears as soon as the
+* clock falls, while copy2 follows the clock ten gates later; as a NOR2 of
+* copy2 and sael it reopened WLEN for about 200 ps at the start of every
+* precharge after a read (design failures, wordline pulse in precharge).
+* clki_b holds it shut from the clock's fall. Its pfet sits next to VDD,
+* since it settles first on a rising clock, and copy2, the last to
+* arrive, next to the output; three 4.5 um pfets in series match the
+* former two of 3.0 um.
 XMC3AN copy3 copy2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMC3BN copy3 sael VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMC3AP ncp3 copy2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMC3BP copy3 sael ncp3 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMC3CN copy3 clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XMC3CP ncp3c clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
+XMC3BP ncp3 sael ncp3c VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
+XMC3AP copy3 copy2 ncp3 VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
 * SAE driver copy; WLEN carries sixteen row NAND3 inputs and its wire, about
 * as much as SAE, so the wordlines fall as SAE rises
 XMC4N copy4 copy3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6

@@ -89,28 +89,45 @@ which both reads match plus one (saturating at 7) and raises done. If no
 code passes it holds 7 and raises fail. The code is then held on TRIM, and
 MARGIN stays low, for normal use.
 
-Code 0 fails at every corner, by 39 to 51 mV at the sense inputs, because
+Code 0 fails at every corner, by 40 to 53 mV at the sense inputs, because
 the lead makes the row wordline rise after the replica's code-0 trip. The
-replica bench (`signoff sim signoff/issar.toml replica --corner C`, the
+replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`, the
 replica column with schematic slice parts on each side) prints each code's
 plain split, signed by the data, at SAE:
 
 | Corner | split at the sense inputs, codes 0 to 7 (mV) | split at the bitline ports (mV) | lead minus fire, code 0 (ps) | code 0 with the margin (mV) | first passing code | replica bitline above VDD (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0, -3, 10, 48, 107, 168, 231, 292 | -2, -1, 42, 110, 193, 271, 354, 433 | 105 | -45.3 | 3 | 78.7 |
-| ss | 0, -2, 20, 78, 153, 220, 281, 330 | -1, 2, 69, 169, 284, 389, 488, 570 | 140 | -39.3 | 3 | 73.8 |
-| ff | -1, -3, 1, 20, 59, 103, 155, 204 | -3, -4, 19, 64, 128, 190, 258, 323 | 88 | -50.8 | 4 | 79.2 |
-| sf | -2, 1, 25, 69, 124, 176, 231, 279 | -4, 27, 106, 207, 325, 435, 544, 641 | 84 | -42.9 | 3 | 75.5 |
-| fs | 0, -3, 7, 40, 91, 142, 195, 245 | -2, -4, 27, 77, 140, 196, 255, 310 | 154 | -40.3 | 3 | 79.2 |
+| tt | -2, 1, 29, 78, 143, 206, 272, 329 | -5, 18, 80, 154, 240, 320, 404, 485 | 86 | -46.6 | 3 | 79.2 |
+| ss | -1, 1, 39, 105, 182, 250, 313, 364 | -4, 19, 106, 212, 330, 438, 540, 626 | 118 | -39.9 | 3 | 73.8 |
+| ff | -3, 0, 17, 50, 97, 145, 200, 252 | -5, 13, 58, 114, 183, 247, 317, 383 | 70 | -52.7 | 3 | 75.5 |
+| sf | -1, 15, 55, 106, 166, 221, 277, 324 | 13, 77, 178, 288, 410, 522, 633, 731 | 59 | -42.5 | 2 | 75.4 |
+| fs | -1, -2, 18, 58, 113, 164, 218, 267 | -4, 4, 47, 101, 164, 221, 280, 336 | 135 | -41.3 | 3 | 77.8 |
 
-The trim rows at tt: span of the mid code 121.1 % down and 78.6 % up
+The first passing code here is the first whose split with the margin is
+positive; at ff that is 0.1 mV at code 3 and at ss -0.4 mV at code 2, so
+the whole bench, whose sense amplifiers decide it, can land a code either
+side. The trim rows at tt: span of the mid code 101.9 % down and 67.8 % up
 (limits 30 % each), monotonic. The highest probed node of the bench, over
-every code with and without the margin, is 89 to 101 mV above VDD (100.8 mV
-at tt, a miss against 100 mV; design failures, sense inputs above VDD).
+every code with and without the margin, is 90.5 to 100.9 mV above VDD
+(100.4 mV at tt and 100.9 mV at ff, misses against 100 mV; design
+failures, sense inputs above VDD).
 
 The whole bench's search map, with the extracted slice in all eight bits:
 
-WHOLE_SEARCH_TABLE
+| Corner | codes 0 to 7 in the search (F fails, P passes) | first passing code | held code | lowest and highest split over the 16 test reads (mV) |
+|---|---|---|---|---|
+| tt | F, F, F, F, P | 4 | 5 | 114.3 to 150.0 |
+| ss | F, F, F, F, P | 4 | 5 | 144.9 to 176.0 |
+| ff | F, F, F, F, P | 4 | 5 | 81.8 to 114.0 |
+| sf | F, F, F, F, P | 4 | 5 | 121.2 to 158.0 |
+| fs | F, F, F, F, P | 4 | 5 | 87.3 to 112.5 |
+
+Code 0 fails at every corner and the search steps; it holds code 5, the
+first passing code 4 plus one, everywhere. The test reads of 0x00 split 16 to 17 mV less
+on average than those of 0xFF at every corner (at tt, 114 to 128 mV against
+130 to 150 mV); the extracted bitline and sense-node capacitances are
+within 0.4 fF of each other on the two sides, and the cause is not found
+yet.
 
 ## Results
 
@@ -119,7 +136,28 @@ comes from the schematic or from the macro with the extracted slice. Each
 run writes its decks, logs and spec/table.md under build/ (the folder that
 `--out` names, or build/signoff/issar.sim.BENCH).
 
-WHOLE_RESULTS_TABLE
+| Row (limit) | tt | ss | ff | sf | fs | Run |
+|---|---|---|---|---|---|---|
+| function, whole.pass (1) | 1 | 1 | 1 | 1 | 1 | W, extracted slice |
+| read_access, slowest read (4.5 ns; 3.0 at tt) | 1.591 ns | 2.434 ns | 1.194 ns | 2.025 ns | 2.038 ns | W, extracted slice |
+| bitline_split, lowest (80 to 250 mV) | 114.3 mV | 144.9 mV | 81.8 mV | 121.2 mV | 87.3 mV | W, extracted slice |
+| bitline_split, highest | 150.0 mV | 176.0 mV | 114.0 mV | 158.0 mV | 112.5 mV | W, extracted slice |
+| read_energy at tt, highest read (4 pJ) | 5.95 pJ (mean 5.32) | | | | | W, extracted slice |
+| sense_offset_sigma, 30 seeds (15 mV) | 6.47 mV | 7.02 mV | 6.35 mV | 7.16 mV | 6.46 mV | S, schematic |
+| read_snm (150 mV) | 406.5 mV | 379.7 mV | 376.7 mV | 331.3 mV | 403.7 mV | N, schematic |
+| trim_span_minus and plus, at tt (30 % each) | 101.9 %, 67.8 % | | | | | R, schematic parts |
+| trim_monotonic at tt, trim_code0_fails (1) | 1, 1 | 1 | 1 | 1 | 1 | R, schematic parts |
+| replica_bitline_over_vdd (100 mV) | 79.2 mV | 73.8 mV | 75.5 mV | 75.4 mV | 77.8 mV | R, schematic parts |
+| node_over_vdd (100 mV) | 100.4 mV (missed) | 90.7 mV | 100.9 mV (missed) | 92.9 mV | 90.5 mV | R, schematic parts |
+| decoder_one_hot at tt (0) | 0 | | | | | D, schematic |
+| standby_leakage at ff, stretch (2 uA) | | | 3.60 uA (missed) | | | L, extracted slice |
+| slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
+
+read_energy misses at tt (design failures, read energy over its limit).
+The whole bench's split is at the sense inputs as SAE crosses VDD/2, signed
+by the expected bit, over all eight bits of the 16 test reads; access is
+from CLK at VDD/2 to the last changing Q at VDD/2. The crossings of the
+specification's ranges are in doc/design_notes.rst.
 
 Runs: W is `signoff sim signoff/issar.toml whole --corner C`, R `replica`,
 S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, E
@@ -132,7 +170,21 @@ Read energy by block group at tt, from the split-supply energy bench (E,
 two writes then reads of rows 0 and 5 at code 5, averaged over the three
 reads that toggle every Q):
 
-ENERGY_TABLE
+| Block group | second cut, schematic (pJ) | extracted slice, before the WLEN fix (pJ) | extracted slice (pJ) |
+|---|---|---|---|
+| timing control | 1.85 | 2.30 | 1.80 |
+| slices (precharge, mux, write driver, sense amplifier, Q driver, margin) | 1.89 | 2.70 | 2.50 |
+| replica column | 0.43 | 0.44 | 0.44 |
+| row decoder and wordlines | 0.37 | 0.61 | 0.37 |
+| input latches | 0.05 | 0.05 | 0.05 |
+| cell array | 0.00 | 0.00 | 0.00 |
+| total | 4.59 | 6.10 | 5.16 |
+
+Access on the same reads is 1.61 ns (extracted slice). The first two
+columns are earlier runs of the same bench, recorded in design failures
+(read energy over its limit); the last is this cut (`make energy`, 264 s of
+CPU). The whole bench's own figure at tt is 5.32 pJ on average over its 16
+test reads and 5.95 pJ at most, against the limit of 4 pJ.
 
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
@@ -211,7 +263,24 @@ built yet.
 The benches that CI does not run sit in benches/offline.toml, which
 includes the macro's configuration and adds the crossing corners.
 
-RUNTIME_SECTION
+## Run time
+
+The whole bench is the long run: the trim search, then eight words
+written and read as checkerboard and inverse at 50 MHz, on about 2,800
+transistors and 6,400 capacitors. With the extracted slice it took, in
+CPU (user plus sys, `/usr/bin/time -v signoff sim -j 1 signoff/issar.toml
+whole --corner C`, the five corners at once on the 8-core machine):
+
+| tt | ss | ff | sf | fs |
+|---|---|---|---|---|
+| 1,421 s | 1,523 s | 1,326 s | 1,525 s | 1,387 s |
+
+That misses the aim of 15 minutes a corner, and the five whole corners
+alone take 120 of the 150 minutes of CPU that .ci/run may use so that a
+2-core machine finishes inside CI's 120 minutes; with sa_offset's 150 runs
+and the replica benches .ci/run passes that budget. Both stand on
+signoff/pending (whole_bench_cpu). doc/design_notes.rst (run time of the
+whole bench) gives what was done to the deck and why.
 
 ## Repository
 
