@@ -60,7 +60,9 @@ on each, normalises access and read energy by their best value over the
 sweep at the same corner, and sums them with equal weights, the
 weighted-sum formulation of multi-objective geometric programming
 (Optimizing Weight Factors in Multi-Objective Geometric Programming). The
-run of 2026-12-26 (2,904 s of CPU over the eight points) gave:
+run of 2026-12-26 (2,904 s of CPU over the eight points, on the timing
+control before the WLEN fix of design failures, wordline pulse in
+precharge) gave:
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +131,9 @@ benches/offline.toml, outside CI (`make crossings`, or one at a time with
 the schematic blocks; the crossings are ss at 85 C (ss_hot, res and cap
 high), ff at -40 C and 1.98 V (ff_cold, res and cap low), ff at 85 C and
 1.62 V (ff_hot_low) and ff at 85 C and 1.98 V with res and cap high
-(ff_high_passives). Every bench finished; the figures:
+(ff_high_passives). Every bench finished; the replica rows are from runs
+after the WLEN fix (design failures, wordline pulse in precharge), the
+others do not include the timing control. The figures:
 
 .. list-table::
    :header-rows: 1
@@ -170,24 +174,24 @@ high), ff at -40 C and 1.98 V (ff_cold, res and cap low), ff at 85 C and
      - 0
      - 0
    * - replica: span of the mid code, minus and plus (%, limit 30 each)
-     - 113.8, 69.5
-     - 146, 96
-     - 113.5, 73.7
-     - 122, 82.9
+     - 102.2, 64.0
+     - 105.5, 70.4
+     - 90.3, 60.0
+     - 102.3, 70.8
    * - replica: monotonic, code 0 fails
      - 1, 1
      - 1, 1
      - 1, 1
      - 1, 1
    * - replica: replica bitline above VDD (mV, limit 100)
-     - 80.8
-     - 72.8
-     - 75.4
-     - 78.7
+     - 79.6
+     - 76.7
+     - 73.5
+     - 75.1
    * - replica: highest probed node above VDD (mV, limit 100)
-     - 90.9
-     - 108.3
-     - 93.6
+     - 90.6
+     - 108.2
+     - 93.4
      - 99.1
    * - sa_offset: offset sigma, 30 seeds (mV, limit 15)
      - 6.91

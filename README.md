@@ -63,9 +63,11 @@ WE are caught only when precharge turns off, a few gates after the clock.
 | Input | Change tested | ss | ff |
 |---|---|---|---|
 | CE | 0 to 1 (a read must happen) and 1 to 0 (none may) | 0.170 ns | 0.071 ns |
-| WE | 0 to 1 (a write must happen) and 1 to 0 (none may) | -0.353 ns | -0.149 ns |
-| A0 to A4 | address 10 to 21, read after a write of 21 | -0.504 ns | -0.276 ns |
-| D0 to D7 | 0x55 to 0xAA, written and read back | -0.516 ns | -0.275 ns |
+| WE | 0 to 1 (a write must happen) and 1 to 0 (none may) | -0.435 ns | -0.244 ns |
+| A0 to A4 | address 10 to 21, read after a write of 21 | -0.542 ns | -0.305 ns |
+| D0 to D7 | 0x55 to 0xAA, written and read back | -0.557 ns | -0.303 ns |
+
+The runs took 2,737 s (ss) and 2,597 s (ff) of CPU.
 
 ## Trim
 
@@ -275,11 +277,13 @@ whole --corner C`, the five corners at once on the 8-core machine):
 |---|---|---|---|---|
 | 1,421 s | 1,523 s | 1,326 s | 1,525 s | 1,387 s |
 
-That misses the aim of 15 minutes a corner, and the five whole corners
-alone take 120 of the 150 minutes of CPU that .ci/run may use so that a
-2-core machine finishes inside CI's 120 minutes; with sa_offset's 150 runs
-and the replica benches .ci/run passes that budget. Both stand on
-signoff/pending (whole_bench_cpu). doc/design_notes.rst (run time of the
+That misses the aim of 15 minutes a corner. `time .ci/run` in a fresh
+clone of commit e506ea1 beside a copy of the shared documents, with an
+empty HOME, took 2,190 s of wall time on the 8-core machine and 187
+minutes of CPU (11,170 s user, 56 s sys), against the 150 minutes that
+would let a 2-core machine finish inside CI's 120; the five whole corners
+alone take about 120 of them. Both misses stand on signoff/pending
+(whole_bench_cpu). doc/design_notes.rst (run time of the
 whole bench) gives what was done to the deck and why.
 
 ## Repository
