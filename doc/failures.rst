@@ -105,7 +105,13 @@ replica bench's highest probed node is 90.5 to 100.9 mV above VDD over the
 five corners (100.4 mV at tt and 100.9 mV at ff), against the 100 mV that no
 node may exceed; the column bench's BL0 at SAE is 121.5 mV over VDD at ff,
 and the crossings at 1.98 V reach 108 to 122 mV (doc/design_notes.rst,
-crossings). The row node_over_vdd stands on the pending list.
+crossings). Recorded attempts on the replica bench: the first cut's
+replica bitline reached 2.7 to 2.96 V at ff (R12); the short access device,
+the read mux off at SAE and a replica load of real row bitlines brought the
+highest node to 89 to 101 mV over VDD (100.8 mV at tt); the WLEN fix left
+it at 90.5 to 100.9 mV. Still to try: smaller read pass pfets or a slower
+RSEL_B edge, and a precharge release that does not couple into the
+bitlines. The row node_over_vdd stands on the pending list.
 
 Whole bench that never ended
 ----------------------------
