@@ -14,40 +14,10 @@ import os
 import sys
 
 import whole_post
-from whole_post import BenchError, crossings, plain, value_at
+from waveform import BenchError, crossings, load, value_at
 
-COLUMNS = ["time", "v(xissar.wld0)", "v(xissar.d0_l)"]
+COLUMNS = ["time", "xissar.wld0", "xissar.d0_l"]
 PERIOD = 20e-9
-
-
-def load(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}")
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = [plain(name) for name in lines[0].split()]
-    if header != [plain(name) for name in COLUMNS]:
-        raise BenchError(f"{path}: header is {' '.join(header)}, expected {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path} line {number}: {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number")
-        if rows and values[0] < rows[-1][0]:
-            raise BenchError(f"{path} line {number}: time goes backwards")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, need at least 2")
-    return [[row[index] for row in rows] for index in range(len(COLUMNS))]
 
 
 def gaps(time, wordline, data, vdd):
@@ -84,8 +54,8 @@ def main(argv):
         print("r3_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        time, wordline, data = load(os.path.join(folder, "r3.dat"))
-        found = gaps(time, wordline, data, vdd)
+        table = load(os.path.join(folder, "r3.dat"), COLUMNS)
+        found = gaps(*(table[name] for name in COLUMNS), vdd)
     except BenchError as error:
         print(f"r3_post: {error}", file=sys.stderr)
         return 1

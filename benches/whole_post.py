@@ -232,6 +232,16 @@ def measure(data, vdd):
         swing = max(vdd - lowest(time, data[node], start, end) for node in sense_nodes)
         figures.append(("swing_mv", swing * 1e3, 2))
 
+    # Highest sense input above VDD from the first clock edge on, through
+    # writes and idle cycles as well as reads, since the sense inputs float
+    # whenever the read mux is off.
+    if clock_rises:
+        settled = bisect.bisect_left(time, clock_rises[0])
+        highest = max(max(data[node][settled:]) for node in sense_nodes)
+        figures.append(("sense_over_vdd_mv", (highest - vdd) * 1e3, 1))
+    else:
+        problems.append("CLK never rises through VDD/2")
+
     # search map: a code passes when both of its reads return their words
     first_pass = -1
     for code in sorted(searched):

@@ -105,13 +105,21 @@ replica bench's highest probed node is 90.5 to 100.9 mV above VDD over the
 five corners (100.4 mV at tt and 100.9 mV at ff), against the 100 mV that no
 node may exceed; the column bench's BL0 at SAE is 121.5 mV over VDD at ff,
 and the crossings at 1.98 V reach 108 to 122 mV (doc/design_notes.rst,
-crossings). Recorded attempts on the replica bench: the first cut's
+crossings). The whole bench, which prints the highest sense input over the
+whole run (whole.sense_over_vdd_mv, added after this cut's CI run), shows
+worse: 128.5 to 151.8 mV over the five corners (151.8 mV at ff, 161.5 mV
+at ff, -40 C, 1.98 V), and at tt the sense inputs stay above VDD + 0.1 V
+from about 1 ns after CLK rises on a write until the next read turns the
+mux back on. A write turns the read pass pfets off at the clock edge, their
+channel charge lifts the isolated sense inputs, and nothing restores them
+while the mux stays off. The replica bench only sees reads, so it misses
+this. Recorded attempts on the replica bench: the first cut's
 replica bitline reached 2.7 to 2.96 V at ff (R12); the short access device,
 the read mux off at SAE and a replica load of real row bitlines brought the
 highest node to 89 to 101 mV over VDD (100.8 mV at tt); the WLEN fix left
-it at 90.5 to 100.9 mV. Still to try: smaller read pass pfets or a slower
-RSEL_B edge, and a precharge release that does not couple into the
-bitlines. The row node_over_vdd stands on the pending list.
+it at 90.5 to 100.9 mV. Still to try: a clamp that holds the sense inputs at VDD
+whenever the read mux is off, smaller read pass pfets or a slower RSEL_B
+edge, and a precharge release that does not couple into the bitlines. The row node_over_vdd stands on the pending list.
 
 Whole bench that never ended
 ----------------------------
@@ -177,7 +185,7 @@ cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's
 precharge restores both bitlines of both columns. What is left to try: one
 precharge pulse on the selected column pair only, control drivers sized to
 the extracted loads, and the bitline swing cut by dropping the wordline
-from the SAE latch once the lead covers the wordline's rise (the first try
+from the SAE latch once the lead chain covers the wordline's rise (the first try
 of that cut the wordline short, see above). The row stays on the pending
 list with its best figure, 5.95 pJ on the whole bench with the extracted
 slice.

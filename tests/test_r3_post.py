@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import r3_post  # noqa: E402
-from whole_post import BenchError  # noqa: E402
+from waveform import BenchError  # noqa: E402
 
 VDD = 1.8
 EDGE = 20e-12
@@ -37,8 +37,13 @@ def write(path, rows, header="time v(xissar.wld0) v(xissar.d0_l)"):
     return path
 
 
+def load(path):
+    table = r3_post.load(path, r3_post.COLUMNS)
+    return [table[name] for name in r3_post.COLUMNS]
+
+
 def gap_ns(tmp_path, pulses, changes):
-    time, wordline, data = r3_post.load(write(tmp_path / "r3.dat", table(pulses, changes)))
+    time, wordline, data = load(write(tmp_path / "r3.dat", table(pulses, changes)))
     return min(r3_post.gaps(time, wordline, data, VDD)) * 1e9
 
 
@@ -62,30 +67,30 @@ def test_change_long_after_the_pulse_is_not_counted(tmp_path):
 
 
 def test_no_wordline_pulse_fails(tmp_path):
-    time, wordline, data = r3_post.load(write(tmp_path / "r3.dat", table([], [13e-9])))
+    time, wordline, data = load(write(tmp_path / "r3.dat", table([], [13e-9])))
     with pytest.raises(BenchError):
         r3_post.gaps(time, wordline, data, VDD)
 
 
 def test_no_change_after_a_pulse_fails(tmp_path):
-    time, wordline, data = r3_post.load(write(tmp_path / "r3.dat", table([(11e-9, 13e-9)], [5e-9])))
+    time, wordline, data = load(write(tmp_path / "r3.dat", table([(11e-9, 13e-9)], [5e-9])))
     with pytest.raises(BenchError):
         r3_post.gaps(time, wordline, data, VDD)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(BenchError):
-        r3_post.load(tmp_path / "r3.dat")
+        load(tmp_path / "r3.dat")
 
 
 def test_wrong_header_fails(tmp_path):
     path = write(tmp_path / "r3.dat", table([(11e-9, 13e-9)], [13.3e-9]), header="time v(wl0) v(d0)")
     with pytest.raises(BenchError):
-        r3_post.load(path)
+        load(path)
 
 
 def test_garbled_line_fails(tmp_path):
     path = write(tmp_path / "r3.dat", table([(11e-9, 13e-9)], [13.3e-9]))
     path.write_text(path.read_text() + "1e-7 x 0\n")
     with pytest.raises(BenchError):
-        r3_post.load(path)
+        load(path)

@@ -497,3 +497,32 @@ def test_crossing_interpolation():
     assert whole_post.crossings(time, values, 0.25, -1) == [pytest.approx(1.75)]
     assert whole_post.crossings(time, values, 0.25, 0, 0.3, 3.0) == [pytest.approx(1.75), pytest.approx(2.25)]
     assert math.isclose(whole_post.integral(time, values, 0.5, 2.5), 1.0)
+
+
+def bumped(node, height):
+    """A sense input lifted by height during the first write, when no read drives it."""
+    signals = bench()
+    when = rise(0) + 3e-9
+    signals[node] = sorted(signals[node] + [(when, VDD), (when + 1e-9, VDD + height), (when + 2e-9, VDD)])
+    return signals
+
+
+def test_sense_over_vdd_flat(tmp_path):
+    found, _ = measured(tmp_path)
+    assert found["sense_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.06), (0.06, 0.15)])
+def test_sense_over_vdd_takes_the_highest(tmp_path, first, second):
+    signals = bumped("v(sbl3)", first)
+    when = rise(1) + 3e-9
+    signals["v(sblb6)"] = sorted(signals["v(sblb6)"] + [(when, VDD), (when + 1e-9, VDD + second),
+                                                       (when + 2e-9, VDD)])
+    result = run(write(tmp_path / "whole.dat", signals))
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["sense_over_vdd_mv"] == [pytest.approx(150.0, abs=0.5)]
+
+
+def test_dip_below_ground_is_not_over_vdd(tmp_path):
+    result = run(write(tmp_path / "whole.dat", bumped("v(sbl3)", -2 * VDD)))
+    assert figures(result)["sense_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]

@@ -92,7 +92,7 @@ code passes it holds 7 and raises fail. The code is then held on TRIM, and
 MARGIN stays low, for normal use.
 
 Code 0 fails at every corner, by 40 to 53 mV at the sense inputs, because
-the lead makes the row wordline rise after the replica's code-0 trip. The
+the lead chain makes the row wordline rise after the replica's code-0 trip. The
 replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`, the
 replica column with schematic slice parts on each side) prints each code's
 plain split, signed by the data, at SAE:
@@ -151,11 +151,16 @@ run writes its decks, logs and spec/table.md under build/ (the folder that
 | trim_monotonic at tt, trim_code0_fails (1) | 1, 1 | 1 | 1 | 1 | 1 | R, schematic parts |
 | replica_bitline_over_vdd (100 mV) | 79.2 mV | 73.8 mV | 75.5 mV | 75.4 mV | 77.8 mV | R, schematic parts |
 | node_over_vdd (100 mV) | 100.4 mV (missed) | 90.7 mV | 100.9 mV (missed) | 92.9 mV | 90.5 mV | R, schematic parts |
+| highest sense input above VDD, whole run (no row; node_over_vdd's limit of 100 mV) | 146.8 mV | 128.5 mV | 151.8 mV | 135.9 mV | 128.5 mV | W, extracted slice, post-processed again |
 | decoder_one_hot at tt (0) | 0 | | | | | D, schematic |
 | standby_leakage at ff, stretch (2 uA) | | | 3.60 uA (missed) | | | L, extracted slice |
 | slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
 
 read_energy misses at tt (design failures, read energy over its limit).
+The sense inputs float up to 151.8 mV above VDD through write cycles, which
+the replica bench that judges node_over_vdd does not see; the figure comes
+from benches/whole_post.py run again on the W runs' tables after it learnt
+to print it (design failures, sense inputs above VDD).
 The whole bench's split is at the sense inputs as SAE crosses VDD/2, signed
 by the expected bit, over all eight bits of the 16 test reads; access is
 from CLK at VDD/2 to the last changing Q at VDD/2. The crossings of the
