@@ -104,15 +104,13 @@ Cq q 0 10f
 
 .control
 * Each run is one read at dt = next with the output latch preset to qstart.
-* It leaves split (V) and qhigh and adds dt and split to the history. The run
-* is written out twice below, as a control block has no procedures. The
-* pulses are changed by alter, because a reset parses the kit's models again
-* and took longer than the read itself.
+* It leaves split (V) and qhigh. The pulses are changed by alter, because a
+* reset parses the kit's models again and took longer than the read itself.
+* The resolve time beyond the offset is left to benches/sa_resolve.sp,
+* outside CI.
 let tol = 1e-3
 let limit = 20
 let dt_max = 0.4e-9
-let dts = vector(limit + 12) * 0
-let splits = vector(limit + 12) * 0
 let runs = 0
 
 * Vectors made after a tran live in its plot and vanish with the next one, so
@@ -128,22 +126,10 @@ let s_hi = 0
 let going = 1
 let frac = 0
 let qhigh = 0
-let qfirst = 0
 let found = 0
 let offset = 0
-let worst = 0
-let resolved = 0
-let polarity = 1
-let target = 0
-let tries = 0
-let close = 0
-let moved = 0
-let below = 0
-let above = 0
-let k = 0
 let width = 0
 let start = 0
-let delay = 0
 
 * Bracket: from dt = 0, step away from the first decision, doubling the step.
 * Then bisect: aim dt at the middle of the bracket's two splits by linear
@@ -161,8 +147,6 @@ while going
   meas tran split find sdiff when v(sae)=$&half rise=1 > /dev/null
   let last = length(v(q)) - 1
   let qhigh = v(q)[last] gt half
-  let dts[runs] = next
-  let splits[runs] = split
   let runs = runs + 1
   echo "run $&runs: dt $&next s, split $&split V, q high $&qhigh"
 
@@ -210,112 +194,6 @@ if found
   echo "offset_mv = $&offset_mv"
 else
   echo "no offset found: bracket $&s_lo V to $&s_hi V after $&runs runs"
-end
-
-* Resolve time at 20 mV beyond the offset each way, with Q preset to the other
-* state so that it must move. dt comes from the nearest runs on either side of
-* the target split, or by extrapolation, by at most 40 ps, while one side has none.
-let resolved = found
-while found and (polarity ge -1)
-  let target = offset + 0.02 * polarity
-  if polarity lt 0
-    * the .ic of the output latch changes only with a reset, which rebuilds
-    * the sources too; the mismatch draw stays
-    alterparam qstart = $&vdd_c
-    reset
-  end
-  let tries = 0
-  let close = 0
-  while (close eq 0) and (tries lt 6)
-    let below = -1
-    let above = -1
-    let k = 0
-    while k lt runs
-      if splits[k] le target
-        if below lt 0
-          let below = k
-        else
-          if splits[k] gt splits[below]
-            let below = k
-          end
-        end
-      else
-        if above lt 0
-          let above = k
-        else
-          if splits[k] lt splits[above]
-            let above = k
-          end
-        end
-      end
-      let k = k + 1
-    end
-    if (below ge 0) and (above ge 0)
-      let frac = (target - splits[below]) / (splits[above] - splits[below])
-      if frac lt 0.15
-        let frac = 0.15
-      end
-      if frac gt 0.85
-        let frac = 0.85
-      end
-      let next = dts[below] + frac * (dts[above] - dts[below])
-    else
-      * slope from the bracket's ends, at least 0.5 mV/ps
-      let frac = (s_hi - s_lo) / (dt_hi - dt_lo)
-      if frac lt 0.5e9
-        let frac = 0.5e9
-      end
-      if above lt 0
-        let next = dts[below] + (target - splits[below]) / frac
-        if next gt dts[below] + 40e-12
-          let next = dts[below] + 40e-12
-        end
-      else
-        let next = dts[above] + (target - splits[above]) / frac
-        if next lt dts[above] - 40e-12
-          let next = dts[above] - 40e-12
-        end
-      end
-    end
-
-    let width = base_c + 0.5 * (abs(next) - next)
-    let start = twloff_c - 30e-12 - width
-    alter @vwl0[pulse] = [ 0 $&vdd_c $&start 30p 30p $&width 20n ]
-    let width = base_c + 0.5 * (abs(next) + next)
-    let start = twloff_c - 30e-12 - width
-    alter @vwl1[pulse] = [ 0 $&vdd_c $&start 30p 30p $&width 20n ]
-    tran 20p $&tend_c 0 50p
-    let half = v(vdd)[0] / 2
-    let sdiff = v(sbl) - v(sblb)
-    meas tran split find sdiff when v(sae)=$&half rise=1 > /dev/null
-    let last = length(v(q)) - 1
-    let qhigh = v(q)[last] gt half
-    let qfirst = v(q)[0] gt half
-    let dts[runs] = next
-    let splits[runs] = split
-    let runs = runs + 1
-    let tries = tries + 1
-    echo "run $&runs: dt $&next s, split $&split V, q high $&qhigh, from $&qfirst"
-    let close = abs(split - target) le 1e-3
-  end
-
-  let moved = (qfirst ne qhigh) and (qhigh eq (polarity gt 0))
-  if close and moved
-    meas tran tsae when v(sae)=$&half rise=1 > /dev/null
-    meas tran tq when v(q)=$&half cross=1 > /dev/null
-    let delay = (tq - tsae) * 1e12
-    if delay gt worst
-      let worst = delay
-    end
-  else
-    let resolved = 0
-  end
-  let polarity = polarity - 2
-end
-if resolved
-  echo "resolve_ps = $&worst"
-else
-  echo "no resolve time: Q did not move at 20 mV beyond the offset"
 end
 .endc
 .end

@@ -240,3 +240,29 @@ and inverse at 50 MHz) is not shortened, and the circuit is about 2,800
 transistors, each with the kit's body resistor network, and 6,400
 capacitors, most of them extracted, so the aim and the 150 minutes of
 CPU for the whole of CI are missed and stand on the pending list.
+
+This cut tried three more levers, each recorded here.
+
+1. KLU at the cold and typical corners only (the deck could choose it from
+   ngspice's $temp): the whole bench at ss took 1,545 s of CPU against
+   1,523 s on Sparse, with the same figures (split 144.95 to 175.96 mV,
+   access 2.434 ns). No gain, so the deck stays on Sparse.
+2. KLU with vntol at 10 uV at 85 C: the fs run still stopped at 11.2 ns with
+   "timestep too small" on a decoder stack node.
+3. trtol, on the model bench's macro deck (two reads at tt, code 5, the same
+   macro and settings as the whole bench, `rusage all`). Against a
+   reference at reltol 1e-4, the whole bench's settings (reltol 1e-3, trtol
+   1) read access 0.5 % long and the split 10 mV low; trtol 7 cut the
+   transient's time points from 812 to 386 and its analysis time from 48.7
+   to 26.1 s, but read access 2.8 % long and the split 12 to 17 mV low;
+   trtol 3 did no better on the split. The ff corner's lowest split is
+   81.8 mV against 80, so the deck keeps trtol at 1.
+
+The same runs show where a macro deck's CPU goes: about 140 s of the
+kit's subcircuit and parameter expansion for its 2,800 transistors before
+the first time point, then about 1.2 s a nanosecond of transient at tt.
+The expansion is paid once in each whole run and once in each run of the
+model bench. The replica bench is just as sensitive to the step: with
+tmax at 25 ps in place of 10 ps its code-0 lead moved from 86 to 96 ps and
+every code's split at the sense inputs fell by 10 to 40 mV, so its tmax
+stays at 10 ps.

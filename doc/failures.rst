@@ -189,3 +189,31 @@ from the SAE latch once the lead chain covers the wordline's rise (the first try
 of that cut the wordline short, see above). The row stays on the pending
 list with its best figure, 5.95 pJ on the whole bench with the extracted
 slice.
+
+Model split below the transistors
+---------------------------------
+The model bench's first fit loaded the control deck's row wordline with
+the slice bench's estimate (5 fF and 61 fF behind 100 ohm) and put SAE's
+eight sense amplifiers on one node at the driver. Its control deck then
+raised WL0 15 ps late and SAE 36 ps early against a probe of the macro at
+tt, code 7 (CLK to WL0 0.886 against 0.871 ns, to SAE 1.048 against 1.084
+ns), so the model's split at each code sat 30 to 40 mV below the macro's
+and its search held code 6 or 7 where the whole bench holds 5. An AC run of
+the extracted slice gave 5.2 fF on each wordline port and 10.6 fF on SAE,
+where the estimate had about 8 fF a slice on the wordline. Fix: the
+model_ports deck measures every control port of the extracted slice at
+each corner, and the control and slice decks build the macro's 25 ohm
+wires from those values. The model's split now lies within 1 to 22 mV of
+the transistors' (doc/model_bench.csv). Its access is still 4 to 6 %
+short at every corner, which is inside model_agreement's 15 % but at its
+aim of 5 %.
+
+Model slice deck stopped at 85 C
+--------------------------------
+At fs the model_slice deck stopped at 39.55 ns with "timestep too small"
+on the MRG source's branch, with a 20 ps tmax and with trap as well as
+gear. Its first fixed SAE delays (0.15 and 0.3 ns after the wordline
+buffer) also gave only 5 to 13 mV at ss, so a read of a 0 came back wrong.
+Fix: a 10 ps tmax, and SAE delays taken from the control deck's wordline
+to SAE window at codes 5 and 7, so both reads bracket the held code's
+split at every corner.

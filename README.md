@@ -7,7 +7,8 @@ periphery, all as hand-written transistor netlists. Sense-enable is timed
 by a replica column whose load is set by a 3-bit trim code, and a small
 SystemVerilog controller (rtl/trim_search.sv) finds that code once, in
 production, by reading a known word and its complement at each code with a
-known margin against the expected data.
+known margin against the expected data. The datasheet, with the trim
+procedure, is doc/datasheet.md.
 
 ```
  CLK CE WE MARGIN A[4:0] D[7:0]                            Q[7:0]
@@ -155,6 +156,10 @@ run writes its decks, logs and spec/table.md under build/ (the folder that
 | decoder_one_hot at tt (0) | 0 | | | | | D, schematic |
 | standby_leakage at ff, stretch (2 uA) | | | 3.60 uA (missed) | | | L, extracted slice |
 | slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
+| model_agreement, model.access_error_pct (15 %) | 5.06 % | 4.90 % | 4.39 % | 4.29 % | 5.85 % | M, model against extracted slice |
+| model_split, model.split_mv (80 to 250 mV) | 113.2 mV | 136.7 mV | 116.5 mV | 111.8 mV | 95.9 mV | M, model |
+| logic_bench, logic_reset, logic_routed (0 each) | 0, 0, 0 | | | | | G, logic |
+| logic_setup_slack, logic_hold_slack (0 ns) | 2.243 ns, 0.244 ns | | | | | G, logic, worst of slow and fast |
 
 read_energy misses at tt (design failures, read energy over its limit).
 The sense inputs float up to 151.8 mV above VDD through write cycles, which
@@ -167,9 +172,10 @@ from CLK at VDD/2 to the last changing Q at VDD/2. The crossings of the
 specification's ranges are in doc/design_notes.rst.
 
 Runs: W is `signoff sim signoff/issar.toml whole --corner C`, R `replica`,
-S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, E
-`signoff sim benches/offline.toml energy --corner tt` (make energy) and B
-`signoff run signoff/bitslice.toml`. Every missed row, and every row and
+S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, M `model`
+(collected by make model-params), G `logic_bench`, `logic_reset` and
+`logic_flow`, E `signoff sim benches/offline.toml energy --corner tt` (make
+energy) and B `signoff run signoff/bitslice.toml`. Every missed row, and every row and
 part not built yet, stands on signoff/pending with its reason;
 doc/failures.rst gives the cause of each miss.
 
@@ -196,6 +202,85 @@ test reads and 5.95 pJ at most, against the limit of 4 pJ.
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
 threshold), so no stability or start-up row applies.
+
+## Model
+
+model/issar_model.sv is a real-number SystemVerilog model of the macro's
+read for the trim search and the datasheet. It gives the access time and
+the bitline split against supply, corner (through its parameter file) and
+trim code, with the search margin and each bit's offset. Its equations:
+
+| Quantity | Equation |
+|---|---|
+| clock to SAE | (d_rwl + d_fire) g(V) + (tau_rbl + code tau_trim) c(V) |
+| split at SAE | split_rate s(V) (t_SAE - (d_wl + d_develop) g(V)) |
+| clock to Q | t_SAE + (d_sense + tau_sense ln(split_ref / split)) g(V) |
+| a bit reads right | +-split, less the margin against D on a search read, plus its offset, has the stored bit's sign |
+
+Here g(V) = (V / V_fit) ((V_fit - Vt) / (V - Vt))^1.3 is the alpha-power
+law's delay scale, with Vt = vt_gate for the logic and vt_cell for the
+replica, and s(V) the cell current's scale. tau_rbl and tau_trim are the
+replica bitline's C dV / I at code 0 and for one code step.
+
+The model bench (`signoff sim signoff/issar.toml model --corner C`, a
+command bench of benches/model_bench.py) fits the parameters at each corner
+from four decks that include only the blocks they need:
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| benches/model_ports.sp | extracted slice with 32 cores, 1 MHz AC on each control port | each port's capacitance, for the loads of the next deck |
+| benches/model_control.sp | timing control, row decoder and replica column with the slices' port loads on RC wires, codes 0 to 7, at VDD and VDD - 0.15 V | d_rwl, tau_rbl, tau_trim, d_fire, d_wl, vt_gate, vt_cell |
+| benches/model_slice.sp | extracted slice, SAE at two delays, then both with MRG | split_rate, d_develop, d_sense, tau_sense, margin_mv |
+| benches/model_read.sp | the whole macro, two reads (0xFF, 0x00) at the code that the search holds on the model | transistor access and split |
+
+It then runs rtl/trim_search.sv on the model in Icarus at the corner's
+supply, reads the macro on transistors at the held code, and prints
+model.access_error_pct against the locked 15 % (row model_agreement) and
+the model's split at its held code (project row model_split, 80 to 250
+mV). `make model-params` writes the fitted parameters into model/params
+and the figures into doc/model_bench.csv:
+
+| Corner | held code (model) | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) |
+|---|---|---|---|---|---|---|
+| tt | 5 | 1.517 | 1.598 | 5.06 % | 113.2 | 125.2 |
+| ss | 5 | 2.341 | 2.462 | 4.90 % | 136.7 | 133.3 |
+| ff | 6 | 1.159 | 1.212 | 4.39 % | 116.5 | 139.0 |
+| sf | 5 | 1.952 | 2.039 | 4.29 % | 111.8 | 115.3 |
+| fs | 5 | 1.920 | 2.040 | 5.85 % | 95.9 | 106.3 |
+
+The model reads 4 to 6 % fast at every corner, so model_agreement is met
+with room, and near its aim of 5 %. The transistor split is that of the two
+reads of the model bench's macro deck at the model's code, the mean over
+the 16 bit reads. On the model the search holds code 5 at four corners and
+6 at ff, one above the whole bench's 5 there. The bench takes about 2
+minutes of CPU a corner, most of it in the macro deck's netlist expansion.
+
+`make model-mc` is the Monte Carlo of the search on the model, and `make
+plots` draws the datasheet's curves; both are described in
+doc/datasheet.md.
+
+## Trim-search logic
+
+rtl/trim_search.sv is signed off as logic by three command benches, each
+run once (no_corners):
+
+| Bench | Command | Row | Result |
+|---|---|---|---|
+| logic_bench | `make logic-bench`: benches/logic_bench.sv, the search around the model at the five corners' parameters in model/params, 24 parts a corner | logic_bench.failures = 0 | 0 of 860 checks failed |
+| logic_reset | `make logic-reset`: benches/logic_reset.sv, two searches, one with X on q and the user inputs through reset | logic_reset.unknown_outputs = 0 | 0 |
+| logic_flow | `make logic-flow`: scripts/logic_flow.sh, the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations = 0, setup and hold slack >= 0 | 0 violations, setup 2.243 ns (slow), hold 0.244 ns (fast) |
+
+The logic bench checks, for each part, that the held code is the first
+code at which the model reads 0xFF and 0x00 with the margin, plus one (at
+most 7), that a part with no passing code raises fail and holds 7, that a
+reset in the middle of a search clears the outputs and restarts it, and
+that once done the user side passes through with MARGIN low. Its parts
+draw offsets up to 28 mV and replica currents from 0.8 to 1.15 of nominal,
+then add one bit with an offset of 40 to 160 mV, and four parts with a
+-400 mV offset that no code can pass. The flow takes about 90 s of CPU.
+The slow corner's Liberty is ss_n40C_1v60 and the fast one ff_100C_1v95;
+the SDC (scripts/logic_flow/trim_search.sdc) has a 20 ns clock, and the
+search's registers run on its falling edge, as in the whole bench.
 
 ## Layout
 
@@ -246,7 +331,9 @@ schematic, 9 fF.
 ## Building and testing
 
 The project needs these tools on PATH: ngspice, Icarus Verilog (iverilog,
-vvp), Magic, Python 3 with pytest, GNU make, git, patch, and `signoff`, the
+vvp), Magic, Yosys, OpenROAD and OpenSTA (sta) with OpenROAD-flow-scripts in
+$FLOW_HOME and the PDK in $PDK_ROOT, Python 3 with pytest (and matplotlib
+for `make plots`, which installs it), GNU make, git, patch, and `signoff`, the
 sign-off command, which judges every row of the specification and every
 planted fault. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on
@@ -258,6 +345,12 @@ built yet.
 | `make whole` | the main job: the whole circuit with the trim search and the test at tt |
 | `make bench BENCH=replica CORNER=tt` | one bench at one corner |
 | `make test` | the project's own tests (pytest): measurement scripts and the sequencer in Icarus |
+| `make logic-bench` | the trim search around the model at the five corners' parameters, self-checking |
+| `make model-params` | the model bench at the five corners, into model/params and doc/model_bench.csv, outside CI |
+| `make model-mc` | the Monte Carlo of the search on the model, 1,000 parts a corner, into doc/model_mc.csv, outside CI |
+| `make plots` | the datasheet's plots in doc/, from the committed model parameters and results |
+| `make logic-reset` | the trim search's reset test in Icarus, which counts unknown outputs after reset |
+| `make logic-flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
 | `make check-generated` | regenerates the typed-out netlists and fails if they differ from the committed ones |
 | `make layout` | draws the bitslice into build/layout |
 | `make layout-png` | redraws doc/bitslice_layout.png from build/layout/bitslice.gds |
@@ -297,9 +390,10 @@ whole bench) gives what was done to the deck and why.
 |---|---|
 | spice/ | one block a file; row_decoder, bitslice and issar are typed out by scripts/ |
 | layout/ | bitslice.tcl, the Magic script of the drawn slice |
-| benches/ | ngspice decks, the whole bench's sequencer, post-processing scripts, offline.toml |
+| benches/ | ngspice decks, the whole bench's sequencer, the model bench, the logic benches, post-processing scripts, offline.toml |
 | rtl/ | trim_search.sv |
-| scripts/ | generators of the regular netlists and of benches/issar_cores.ic, the driver sweep, the layout plot |
+| model/ | issar_model.sv, the real-number model, its search top and its fitted parameters (model/params, generated) |
+| scripts/ | generators of the regular netlists and of benches/issar_cores.ic, the driver sweep, the logic flow, the Monte Carlo, the plots |
 | signoff/ | issar.toml, bitslice.toml, the copies of the specification's limits, pending |
 | tests/ | pytest tests, cases/ (own inputs), faults/ (planted bugs) |
-| doc/ | design_review.rst, design_notes.rst, failures.rst, the layout plot |
+| doc/ | datasheet.md, design_review.rst, design_notes.rst, failures.rst, the model and Monte Carlo results, the plots |

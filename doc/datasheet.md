@@ -1,0 +1,197 @@
+# ISSAR datasheet
+
+ISSAR is a 32-word by 8-bit register-file SRAM macro for SKY130 (sky130A,
+nfet_01v8 and pfet_01v8) at 1.62 to 1.98 V and -40 to 85 C. It holds a 16
+by 16 array of six-transistor cells with its whole read and write
+periphery. Sense-enable (SAE) is timed by a replica column whose load is
+set by a 3-bit trim code. A small controller, rtl/trim_search.sv, finds the
+code once in production, and the user holds it on the TRIM pins from then
+on.
+
+Every figure below names the run that made it and says whether it comes
+from the schematic, from the macro with the extracted bitslice, or from the
+real-number model. The runs are listed under the tables.
+
+## Block diagram
+
+```
+ CLK CE WE MARGIN A[4:0] D[7:0]                            Q[7:0]
+        |                                                   ^
+ +-------------+ A[3:0] +-------------+ WL[15:0] +----------------------+
+ | input_latch |------->| row_decoder |--------->| 16 x 16 bitcell_core |
+ |             |--------- D, WE ---------------->| 8 x bitslice (drawn) |
+ +-------------+                                  +----------------------+
+        | CE WE A4 MARGIN                                   ^
+ +----------------+  RWLEN   +----------------+  PRE_B WEN RSEL WSEL SAE MRG
+ | timing_control |--------->| replica_column |<--- TRIM[2:0]
+ |                |<-------- | 9 replica cells|
+ +----------------+  RDONE   +----------------+
+```
+
+A[3:0] selects one of 16 rows and A4 one column of each pair, so bit b
+uses columns 2b and 2b+1. Each bitslice holds the precharge and equaliser,
+the 2:1 read and write mux, the cross-coupled write driver, the margin
+couplers and a StrongARM sense amplifier with its output latch.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | rising edge starts an access; the high phase is the access, the low phase precharge |
+| CE | in | 1 enables the access of this cycle |
+| WE | in | 1 writes D to A, 0 reads A to Q |
+| A0 to A4 | in | A0 to A3 row, A4 column |
+| D0 to D7 | in | write data; on a margin read, the expected word |
+| TRIM0 to TRIM2 | in | replica code, static; 0 is the shortest SAE delay |
+| MARGIN | in | 1 only during the trim search: each bit reads against about 55 to 65 mV |
+| Q0 to Q7 | out | read data, held until the next read |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Timing
+
+CE, WE, MARGIN, A and D are caught by input latches that are open while
+precharge is on, so they must be stable before the set-up time below and
+held until CLK falls. Q changes only on a read and holds its value through
+writes and idle cycles. The macro was verified at a 20 ns cycle (50 MHz)
+with a 50 % duty cycle; a shorter cycle has not been run.
+
+| Parameter | tt | ss | ff | sf | fs | Run |
+|---|---|---|---|---|---|---|
+| Read access, CLK to last Q at VDD/2, at the held code (ns) | 1.591 | 2.434 | 1.194 | 2.025 | 2.038 | W, extracted slice |
+| Read access, model at its held code (ns) | 1.517 | 2.341 | 1.159 | 1.952 | 1.920 | M, model |
+| Set-up of CE to CLK rising (ns) | | 0.170 | 0.071 | | | S, extracted slice |
+| Set-up of WE (ns) | | -0.435 | -0.244 | | | S, extracted slice |
+| Set-up of A0 to A4 (ns) | | -0.542 | -0.305 | | | S, extracted slice |
+| Set-up of D0 to D7 (ns) | | -0.557 | -0.303 | | | S, extracted slice |
+| Hold of CE, WE, MARGIN, A, D | until CLK falls | | | | | by design (input latches close with precharge) |
+| Cycle time | 20 ns tested | | | | | W |
+
+A negative set-up means the input may still change shortly after CLK
+rises, because A, D and WE are caught only when precharge turns off, a few
+gates after the clock. The specification's limit on access is 4.5 ns at
+every corner, and its stretch goal 3.0 ns at tt.
+
+## Electrical characteristics
+
+| Parameter | tt | ss | ff | sf | fs | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Bitline split at SAE, lowest of 16 test reads (mV) | 114.3 | 144.9 | 81.8 | 121.2 | 87.3 | 80 to 250 | W, extracted slice |
+| Bitline split at SAE, highest (mV) | 150.0 | 176.0 | 114.0 | 158.0 | 112.5 | 80 to 250 | W, extracted slice |
+| Bitline split, model at its held code (mV) | 113.2 | 136.7 | 116.5 | 111.8 | 95.9 | 80 to 250 | M, model |
+| Bitline split, two transistor reads at the model's code (mV) | 125.2 | 133.3 | 139.0 | 115.3 | 106.3 | | M, extracted slice |
+| Read energy, one 8-bit read (pJ) | 5.95 highest, 5.32 mean | | | | | 4 (missed) | W, extracted slice |
+| Standby leakage of the macro (uA) | | | 3.60 | | | 2, stretch (missed) | L, extracted slice |
+| Sense amplifier offset sigma, 30 seeds (mV) | 6.47 | 7.02 | 6.35 | 7.16 | 6.46 | 15 | O, schematic |
+| Cell read static noise margin (mV) | 406.5 | 379.7 | 376.7 | 331.3 | 403.7 | 150 | N, schematic |
+| Search margin at the sense inputs (mV) | 60.7 | 54.6 | 67.5 | 59.1 | 52.1 | | B, extracted slice |
+
+The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high resistors and
+capacitors), ff (1.98 V, 85 C, low ones), sf (1.62 V, -40 C) and fs
+(1.62 V, 85 C). Read energy misses its limit of 4 pJ and standby leakage
+its stretch goal; both are recorded in doc/failures.rst. The sense inputs
+also float up to 152 mV above VDD through write cycles (161.5 mV at ff,
+-40 C, 1.98 V), against 100 mV for any node, and the split at ff, -40 C,
+1.98 V is 76.4 mV, below 80 mV. These stand open on signoff/pending.
+
+Read energy by block at tt, from the split-supply energy bench (E):
+
+![read energy by block](energy_by_block.png)
+
+Runs: W is `signoff sim signoff/issar.toml whole --corner C`, the whole
+macro with the trim search and the test; M is the model bench (`signoff sim
+signoff/issar.toml model --corner C`, collected by `make model-params` in
+doc/model_bench.csv); S is `make setup-time`; L is the leakage bench; O is
+`signoff sim signoff/issar.toml sa_offset --samples 30`; N is the snm
+bench; B is `signoff run signoff/bitslice.toml`; E is `make energy`.
+
+## Trim procedure
+
+The replica column times SAE from cells like the array's, and the trim code
+sets how much load the replica bitline carries. The search finds the
+shortest code at which every bit still reads a known word against a margin,
+then adds one code as a guard.
+
+Conditions:
+
+- when: once per part, at final test, after power-up and before the macro
+  is used;
+- supply and temperature: the part's nominal supply (1.80 V) at room
+  temperature (25 C) is the condition that the runs below cover at tt;
+  the search itself works at any supply and temperature in the range;
+- clock: CLK at 50 MHz, 50 % duty cycle, with CE, WE, A, D and MARGIN
+  driven by the controller on the falling edge;
+- known word and rows: the controller writes 0xFF to row 15 and 0x00 to
+  row 0 of column 0 (A = 15 and A = 0), the first and last rows;
+- per code: a read of row 15 with D = 0xFF and a read of row 0 with
+  D = 0x00, both with MARGIN high, from code 0 upward;
+- pass criterion: both reads return exactly their word; the held code is
+  the first passing code plus one, at most 7;
+- duration: two writes, then two reads per code tried, so 2 + 2(c + 1)
+  cycles for a first passing code c (12 cycles for c = 4, at most 18);
+  then done rises;
+- fail: if code 7 still fails, the controller holds 7 and raises fail. The
+  part then has a sense amplifier or cell that cannot read with the
+  margin, and it must be rejected or repaired; it must not ship on code 7;
+- after the search: the user stores the held code in its own registers
+  (fuses or non-volatile bits) and drives it on TRIM0 to TRIM2 at every
+  power-up, with MARGIN low. The controller's user side passes CE, WE, A
+  and D straight through once done is high.
+
+Split against code at each corner, from the model, with the transistor
+read at the model's held code:
+
+![split against code](split_vs_code.png)
+
+The guard code keeps the split between the margin plus one and plus two
+code steps, 36 to 58 mV a step on the model. Over supply, the model's
+split at a fixed code moves by about 8 % either way between 1.62 and
+1.98 V at each corner (for example 105.6 to 121.6 mV at code 5, tt), since
+the replica cells' current tracks the array cells'. The held code at ff
+rises from 6 to 7 below about 1.75 V. Temperature drift after trimming
+has not been run as a case of its own; the five corners each run the
+search at their own temperature.
+
+Read access against supply, from the model, with the code searched at
+each supply:
+
+![access against supply](access_vs_supply.png)
+
+## Monte Carlo of the search
+
+`make model-mc` runs the search on the model at 1,000 parts a corner with
+fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs). Each part draws its
+eight sense-amplifier offsets from the sigma of 30 seeds of the sa_offset
+bench, its replica current from the replica_mismatch bench's spread of the
+replica delay, and a read current for every cell of the array from the
+same bench's spread of one cell's current. After the search, every word is
+read plainly at the held code with fresh cell draws. The results are in
+doc/model_mc.csv.
+
+| Corner | held code 5 / 6 / 7 | search fails | parts with a failing read | access mean, highest (ns) | fixed SAE: access (ns), failing parts |
+|---|---|---|---|---|---|
+| tt | 128 / 872 / 0 | 0 | 0 | 1.538, 1.549 | 1.485, 0 |
+| ss | 896 / 104 / 0 | 0 | 0 | 2.345, 2.383 | 2.275, 15 |
+| ff | 0 / 511 / 489 | 0 | 0 | 1.166, 1.178 | 1.135, 0 |
+| sf | 119 / 881 / 0 | 0 | 0 | 1.975, 1.989 | 1.915, 0 |
+| fs | 256 / 744 / 0 | 0 | 0 | 1.944, 1.961 | 1.877, 0 |
+
+No part of the 5,000 fails the search or a read at its held code. The
+fixed-SAE column is a conventional design without trim: SAE fires after a
+delay that develops 3 sigma of offset on a cell 3 sigma weak at ss, and
+that scales with the logic at the other corners. It reads 31 to 70 ps
+sooner on average than the trimmed macro, and 15 of the 1,000 ss parts then
+fail a read. On this model, then, the search buys yield at the slow corner
+rather than read time: its margin and guard code cost 31 to 70 ps more than
+a delay sized for 3 sigma, which is too short for 256 cells and eight sense
+amplifiers a part.
+
+![held code histogram](held_code_histogram.png)
+
+## Layout
+
+The bitslice is drawn (layout/bitslice.tcl) and signed off with DRC, LVS
+and capacitance extraction (`signoff run signoff/bitslice.toml`). It is
+12.0 um by 90.2 um (1,082 um2), with its four bitlines at full array
+length in metal2.
+
+![bitslice layout](bitslice_layout.png)
