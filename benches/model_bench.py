@@ -5,6 +5,7 @@ the macro at the held code."""
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -209,14 +210,18 @@ def macro_reads(table, vdd):
 
 # running
 
-def run_deck(template, name, replacements, directory):
-    text = (ROOT / "benches" / template).read_text()
+def fill(text, replacements, template):
+    """The deck's text with its @NAME@ fields filled in; one left over fails."""
     for key, value in replacements.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.split(".end")[0].replace("@vdd", ""):
-        unfilled = [word for word in text.split() if word.startswith("@")]
-        if unfilled:
-            raise BenchError(f"{template}: unfilled {unfilled[0]}")
+    unfilled = re.search(r"@[A-Z0-9]+@", text)
+    if unfilled:
+        raise BenchError(f"{template}: {unfilled.group(0)} not filled in")
+    return text
+
+
+def run_deck(template, name, replacements, directory):
+    text = fill((ROOT / "benches" / template).read_text(), replacements, template)
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.log"
@@ -224,7 +229,7 @@ def run_deck(template, name, replacements, directory):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     content = log.read_text(errors="replace")
-    if status != 0 or "error" in content.lower() and "no error" not in content.lower():
+    if status != 0 or "error" in content.lower():
         raise BenchError(f"{name}: ngspice failed (status {status}, see {log})")
 
 

@@ -241,7 +241,7 @@ transistors, each with the kit's body resistor network, and 6,400
 capacitors, most of them extracted, so the aim and the 150 minutes of
 CPU for the whole of CI are missed and stand on the pending list.
 
-This cut tried three more levers, each recorded here.
+This cut tried four more levers, each recorded here.
 
 1. KLU at the cold and typical corners only (the deck could choose it from
    ngspice's $temp): the whole bench at ss took 1,545 s of CPU against
@@ -257,6 +257,16 @@ This cut tried three more levers, each recorded here.
    to 26.1 s, but read access 2.8 % long and the split 12 to 17 mV low;
    trtol 3 did no better on the split. The ff corner's lowest split is
    81.8 mV against 80, so the deck keeps trtol at 1.
+
+4. tmax at 1 ns in place of 250 ps, since about a fifth of the whole
+   bench's time points sit in the idle stretches at tmax: the five corners
+   took 1,374 (tt), 1,379 (ff) and 1,417 s (fs), no less than before, and
+   at tt the search passed at code 3 instead of 4, held code 4 and read a
+   lowest split of 76.0 mV. So the deck keeps 250 ps. That run also shows
+   how close tt's first passing code sits to the 3 to 4 boundary: one code
+   lower, the held split's floor is the margin plus one step less the 0x00
+   reads' deficit, below 80 mV (the same mechanism as the ff, -40 C,
+   1.98 V crossing on the pending list).
 
 The same runs show where a macro deck's CPU goes: about 140 s of the
 kit's subcircuit and parameter expansion for its 2,800 transistors before

@@ -286,3 +286,10 @@ def test_model_rejects_a_missing_parameter(tmp_path):
     del params["tau_trim"]
     result = run_model_search(tmp_path, params, 1.8)
     assert result.returncode != 0 or "held_code" not in result.stdout
+
+
+def test_fill_leaves_no_field():
+    text = ".include @HEADER@\n.param code=@CODE@\nV1 a 0 {vdd}\n"
+    assert model_bench.fill(text, {"HEADER": "h.spice", "CODE": 5}, "deck") == ".include h.spice\n.param code=5\nV1 a 0 {vdd}\n"
+    with pytest.raises(BenchError):
+        model_bench.fill(text, {"HEADER": "h.spice"}, "deck")

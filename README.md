@@ -217,10 +217,12 @@ trim code, with the search margin and each bit's offset. Its equations:
 | clock to Q | t_SAE + (d_sense + tau_sense ln(split_ref / split)) g(V) |
 | a bit reads right | +-split, less the margin against D on a search read, plus its offset, has the stored bit's sign |
 
-Here g(V) = (V / V_fit) ((V_fit - Vt) / (V - Vt))^1.3 is the alpha-power
-law's delay scale, with Vt = vt_gate for the logic and vt_cell for the
-replica, and s(V) the cell current's scale. tau_rbl and tau_trim are the
-replica bitline's C dV / I at code 0 and for one code step.
+Here g(V) = (V / V_fit) ((V_fit - vt_gate) / (V - vt_gate))^1.3 is the
+alpha-power law's delay scale of the logic, c(V) the same with vt_cell for
+the replica bitline's C dV / I (divided by the part's replica current over
+nominal), and s(V) = ((V - vt_cell) / (V_fit - vt_cell))^1.3 the cell
+current's scale. tau_rbl and tau_trim are the replica bitline's C dV / I at
+code 0 and for one code step, and a split below zero is taken as zero.
 
 The model bench (`signoff sim signoff/issar.toml model --corner C`, a
 command bench of benches/model_bench.py) fits the parameters at each corner
@@ -248,12 +250,19 @@ and the figures into doc/model_bench.csv:
 | sf | 5 | 1.952 | 2.039 | 4.29 % | 111.8 | 115.3 |
 | fs | 5 | 1.920 | 2.040 | 5.85 % | 95.9 | 106.3 |
 
+The transistor split is that of the two reads of the model bench's macro
+deck at the model's code, the mean over the 16 bit reads. On the model the
+search holds code 5 at four corners and 6 at ff, one above the whole
+bench's 5 there. The bench takes about 2 minutes of CPU a corner, most of
+it in the macro deck's netlist expansion.
+
 The model reads 4 to 6 % fast at every corner, so model_agreement is met
-with room, and near its aim of 5 %. The transistor split is that of the two
-reads of the model bench's macro deck at the model's code, the mean over
-the 16 bit reads. On the model the search holds code 5 at four corners and
-6 at ff, one above the whole bench's 5 there. The bench takes about 2
-minutes of CPU a corner, most of it in the macro deck's netlist expansion.
+with room, and near its aim of 5 %. One try at the rest: with the slice
+deck's SAE driven like the macro's (a buf_8 and seven slices' loads on 25
+ohm taps) and its read select turned off from SAE's first tap, access came
+within 4.0 to 5.0 % at tt, ff and fs, but the model's split rose 7 to 25 mV
+above the transistors' and its search held code 4 at tt, so the deck keeps
+both from kit buffers.
 
 `make model-mc` is the Monte Carlo of the search on the model, and `make
 plots` draws the datasheet's curves; both are described in
@@ -276,8 +285,9 @@ most 7), that a part with no passing code raises fail and holds 7, that a
 reset in the middle of a search clears the outputs and restarts it, and
 that once done the user side passes through with MARGIN low. Its parts
 draw offsets up to 28 mV and replica currents from 0.8 to 1.15 of nominal,
-then add one bit with an offset of 40 to 160 mV, and four parts with a
--400 mV offset that no code can pass. The flow takes about 90 s of CPU.
+then come four parts with one bit at 40 to 160 mV and four with one bit at
+-400 mV, which no code can pass; four parts a corner are reset in the
+middle of their search. The flow takes about 90 s of CPU.
 The slow corner's Liberty is ss_n40C_1v60 and the fast one ff_100C_1v95;
 the SDC (scripts/logic_flow/trim_search.sdc) has a 20 ns clock, and the
 search's registers run on its falling edge, as in the whole bench.
@@ -375,14 +385,20 @@ whole --corner C`, the five corners at once on the 8-core machine):
 |---|---|---|---|---|
 | 1,421 s | 1,523 s | 1,326 s | 1,525 s | 1,387 s |
 
-That misses the aim of 15 minutes a corner. `time .ci/run` in a fresh
-clone of commit e506ea1 beside a copy of the shared documents, with an
-empty HOME, took 2,190 s of wall time on the 8-core machine and 187
-minutes of CPU (11,170 s user, 56 s sys), against the 150 minutes that
-would let a 2-core machine finish inside CI's 120; the five whole corners
-alone take about 120 of them. Both misses stand on signoff/pending
-(whole_bench_cpu). doc/design_notes.rst (run time of the
-whole bench) gives what was done to the deck and why.
+That misses the aim of 15 minutes a corner. About 140 s of each run is
+the kit's subcircuit and parameter expansion before the first time point.
+`/usr/bin/time -v .ci/run` in a fresh clone of commit 04d2e01 beside a copy
+of the shared documents, with an empty HOME, took 34 min 12 s of wall time
+on the 8-core machine and 190 minutes of CPU (11,274 s user, 100 s sys),
+against the 150 minutes that would let a 2-core machine finish inside CI's
+120. The five whole corners take about 120 of them, the model bench about
+2 minutes a corner, paid twice because its planted fault reruns it at
+every corner, the replica bench about 3.5 minutes a corner, and the logic
+flow about 1.5 minutes. sa_offset's resolve time, which no row reads, now
+runs only in benches/sa_resolve.sp outside CI. Both misses stand on
+signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time of the
+whole bench) gives what was done to the deck, the four levers tried in
+this cut and why none was kept.
 
 ## Repository
 

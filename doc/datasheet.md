@@ -43,7 +43,7 @@ couplers and a StrongARM sense amplifier with its output latch.
 | A0 to A4 | in | A0 to A3 row, A4 column |
 | D0 to D7 | in | write data; on a margin read, the expected word |
 | TRIM0 to TRIM2 | in | replica code, static; 0 is the shortest SAE delay |
-| MARGIN | in | 1 only during the trim search: each bit reads against about 55 to 65 mV |
+| MARGIN | in | 1 only during the trim search: each bit reads against about 50 to 70 mV |
 | Q0 to Q7 | out | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -147,7 +147,7 @@ code steps, 36 to 58 mV a step on the model. Over supply, the model's
 split at a fixed code moves by about 8 % either way between 1.62 and
 1.98 V at each corner (for example 105.6 to 121.6 mV at code 5, tt), since
 the replica cells' current tracks the array cells'. The held code at ff
-rises from 6 to 7 below about 1.75 V. Temperature drift after trimming
+is 7 at 1.71 V and below. Temperature drift after trimming
 has not been run as a case of its own; the five corners each run the
 search at their own temperature.
 
