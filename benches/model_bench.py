@@ -233,6 +233,11 @@ def run_deck(template, name, replacements, directory):
         raise BenchError(f"{name}: ngspice failed (status {status}, see {log})")
 
 
+def read_macro(base, code, directory, vdd):
+    run_deck("model_read.sp", "model_read", dict(base, CODE=code), directory)
+    return macro_reads(waveform.load(directory / "model_read.dat", READ_COLUMNS), vdd)
+
+
 def search_on_model(params_path, vdd, directory):
     build = directory / "model_search"
     subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "rtl/trim_search.sv"),
@@ -268,6 +273,19 @@ def main():
         raise BenchError(f"signoff environment incomplete: {error}")
     v_other = vdd - SUPPLY_STEP
     base = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+
+    # with --read CODE, only the macro's two reads at that code
+    if sys.argv[1:2] == ["--read"]:
+        if len(sys.argv) != 3 or sys.argv[2] not in [str(code) for code in range(8)]:
+            raise BenchError("--read needs one code from 0 to 7")
+        code = int(sys.argv[2])
+        reads = read_macro(base, code, directory, vdd)
+        splits = [split for read in reads for split in read["splits"]]
+        print(f"read_access_ns = {max(read['access'] for read in reads):.4f}")
+        print(f"read_split_min_mv = {min(splits):.2f}")
+        print(f"read_split_mean_mv = {sum(splits) / len(splits):.2f}")
+        print(f"read_failures = {sum(read['wrong'] for read in reads)}")
+        return
 
     # the slice's port loads, then the control path at the corner's supply and one step below it
     run_deck("model_ports.sp", "model_ports", base, directory)
@@ -313,8 +331,7 @@ def main():
     codes, held, fail = search_on_model(params_path, vdd, directory)
 
     # the macro on transistors at the held code
-    run_deck("model_read.sp", "model_read", dict(base, CODE=held), directory)
-    reads = macro_reads(waveform.load(directory / "model_read.dat", READ_COLUMNS), vdd)
+    reads = read_macro(base, held, directory, vdd)
     transistor_access = sum(read["access"] for read in reads) / len(reads)
     splits = [split for read in reads for split in read["splits"]]
     transistor_split = sum(splits) / len(splits)

@@ -293,3 +293,13 @@ def test_fill_leaves_no_field():
     assert model_bench.fill(text, {"HEADER": "h.spice", "CODE": 5}, "deck") == ".include h.spice\n.param code=5\nV1 a 0 {vdd}\n"
     with pytest.raises(BenchError):
         model_bench.fill(text, {"HEADER": "h.spice"}, "deck")
+
+
+@pytest.mark.parametrize("arguments", [["--read"], ["--read", "8"], ["--read", "12"], ["--read", "5", "6"]])
+def test_read_only_needs_one_code(monkeypatch, tmp_path, arguments):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["model_bench.py"] + arguments)
+    with pytest.raises(BenchError):
+        model_bench.main()

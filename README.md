@@ -358,6 +358,7 @@ built yet.
 | `make logic-bench` | the trim search around the model at the five corners' parameters, self-checking |
 | `make model-params` | the model bench at the five corners, into model/params and doc/model_bench.csv, outside CI |
 | `make model-mc` | the Monte Carlo of the search on the model, 1,000 parts a corner, into doc/model_mc.csv, outside CI |
+| `make trim-conditions` | code 5 read on the macro at tt and at the tt process's supply and temperature extremes (benches/offline.toml held_code_read), outside CI |
 | `make plots` | the datasheet's plots in doc/, from the committed model parameters and results |
 | `make logic-reset` | the trim search's reset test in Icarus, which counts unknown outputs after reset |
 | `make logic-flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
@@ -391,7 +392,10 @@ the kit's subcircuit and parameter expansion before the first time point.
 of the shared documents, with an empty HOME, took 34 min 12 s of wall time
 on the 8-core machine and 190 minutes of CPU (11,274 s user, 100 s sys),
 against the 150 minutes that would let a 2-core machine finish inside CI's
-120. The five whole corners take about 120 of them, the model bench about
+120. A second run, of commit 687a899, which changed only documents and how
+the model bench fills in its decks, took 40 min 32 s and 212 minutes (12,622
+s user, 101 s sys) with the same figures, so CPU time on this machine
+varies by about a tenth from run to run. The five whole corners take about 120 of them, the model bench about
 2 minutes a corner, paid twice because its planted fault reruns it at
 every corner, the replica bench about 3.5 minutes a corner, and the logic
 flow about 1.5 minutes. sa_offset's resolve time, which no row reads, now

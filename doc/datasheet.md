@@ -116,8 +116,9 @@ Conditions:
 - when: once per part, at final test, after power-up and before the macro
   is used;
 - supply and temperature: the part's nominal supply (1.80 V) at room
-  temperature (25 C) is the condition that the runs below cover at tt;
-  the search itself works at any supply and temperature in the range;
+  temperature (25 C); the table below shows the code found there reading
+  at -40 and 85 C and at 1.62 and 1.98 V on the tt process, and the
+  search itself also works at any supply and temperature of the range;
 - clock: CLK at 50 MHz, 50 % duty cycle, with CE, WE, A, D and MARGIN
   driven by the controller on the falling edge;
 - known word and rows: the controller writes 0xFF to row 15 and 0x00 to
@@ -143,13 +144,28 @@ read at the model's held code:
 ![split against code](split_vs_code.png)
 
 The guard code keeps the split between the margin plus one and plus two
-code steps, 36 to 58 mV a step on the model. Over supply, the model's
-split at a fixed code moves by about 8 % either way between 1.62 and
-1.98 V at each corner (for example 105.6 to 121.6 mV at code 5, tt), since
-the replica cells' current tracks the array cells'. The held code at ff
-is 7 at 1.71 V and below. Temperature drift after trimming
-has not been run as a case of its own; the five corners each run the
-search at their own temperature.
+code steps, 36 to 58 mV a step on the model. A code found at one supply
+and temperature must still read at the others that the part will see. On
+transistors, code 5, the code that the search holds at tt, 1.80 V, 25 C,
+reads at the tt process's extremes as follows (`make trim-conditions`,
+two reads of the macro, 0xFF then 0x00, extracted slice):
+
+| Condition (tt process) | lowest split (mV) | mean split (mV) | slower read's access (ns) | wrong bits |
+|---|---|---|---|---|
+| 1.80 V, 25 C (where the code was found) | 110.3 | 125.2 | 1.632 | 0 |
+| 1.80 V, -40 C | 101.5 | 111.6 | 1.571 | 0 |
+| 1.80 V, 85 C | 127.4 | 148.8 | 1.679 | 0 |
+| 1.62 V, 25 C | 139.5 | 153.7 | 2.015 | 0 |
+| 1.98 V, 25 C | 114.1 | 122.4 | 1.390 | 0 |
+
+Every case stays inside 80 to 250 mV with no wrong bit. The model does
+less well here: its split at code
+5 rises with the supply (105.6 mV at 1.62 V, 121.6 mV at 1.98 V) where the
+transistors' falls, and its access at 1.62 V is 1.843 ns, 8.5 % short of
+the slower transistor read. Its thresholds are fitted between the corner's
+supply and 0.15 V below it, so curves far from that supply are rough.
+Other processes were not read at a code found elsewhere; at each of the
+five corners the search runs at that corner's own supply and temperature.
 
 Read access against supply, from the model, with the code searched at
 each supply:
