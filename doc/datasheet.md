@@ -63,7 +63,7 @@ with a 50 % duty cycle; a shorter cycle has not been run.
 | Set-up of WE (ns) | | -0.435 | -0.244 | | | S, extracted slice |
 | Set-up of A0 to A4 (ns) | | -0.542 | -0.305 | | | S, extracted slice |
 | Set-up of D0 to D7 (ns) | | -0.557 | -0.303 | | | S, extracted slice |
-| Hold of CE, WE, MARGIN, A, D | until CLK falls | | | | | by design (input latches close with precharge) |
+| Hold of CE, WE, MARGIN, A, D | until CLK falls | | | | | interface rule, as the whole bench drives them; the shortest hold was not measured |
 | Cycle time | 20 ns tested | | | | | W |
 
 A negative set-up means the input may still change shortly after CLK
@@ -117,8 +117,8 @@ Conditions:
   is used;
 - supply and temperature: the part's nominal supply (1.80 V) at room
   temperature (25 C); the table below shows the code found there reading
-  at -40 and 85 C and at 1.62 and 1.98 V on the tt process, and the
-  search itself also works at any supply and temperature of the range;
+  at -40 and 85 C and at 1.62 and 1.98 V on the tt process; the search
+  itself has also run at each of the five corners' supply and temperature;
 - clock: CLK at 50 MHz, 50 % duty cycle, with CE, WE, A, D and MARGIN
   driven by the controller on the falling edge;
 - known word and rows: the controller writes 0xFF to row 15 and 0x00 to
@@ -159,10 +159,9 @@ two reads of the macro, 0xFF then 0x00, extracted slice):
 | 1.98 V, 25 C | 114.1 | 122.4 | 1.390 | 0 |
 
 Every case stays inside 80 to 250 mV with no wrong bit. The model does
-less well here: its split at code
-5 rises with the supply (105.6 mV at 1.62 V, 121.6 mV at 1.98 V) where the
-transistors' falls, and its access at 1.62 V is 1.843 ns, 8.5 % short of
-the slower transistor read. Its thresholds are fitted between the corner's
+less well here: its split at code 5 rises with the supply (105.6 mV at
+1.62 V, 121.6 mV at 1.98 V) where the transistors' falls, and its access
+at 1.62 V is 1.843 ns, 8.5 % short of the slower transistor read. Its thresholds are fitted between the corner's
 supply and 0.15 V below it, so curves far from that supply are rough.
 Other processes were not read at a code found elsewhere; at each of the
 five corners the search runs at that corner's own supply and temperature.
