@@ -15,6 +15,9 @@ Xbt1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xbt2 vdd 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 Crbl rbl 0 9f
+* RDONE drives the SAE latch's NAND input and the replica's own feedback
+* inverter in the macro; a kit inverter stands in for the latch input
+Xrdone rdone 0 0 vdd vdd rdone_b sky130_fd_sc_hd__inv_1
 
 Vbl bl 0 {vdd}
 Vblb blb 0 {vdd}

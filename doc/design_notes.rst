@@ -259,8 +259,9 @@ This cut tried four more levers, each recorded here.
    81.8 mV against 80, so the deck keeps trtol at 1.
 
 4. tmax at 1 ns in place of 250 ps, since about a fifth of the whole
-   bench's time points sit in the idle stretches at tmax: the five corners
-   took 1,374 (tt), 1,379 (ff) and 1,417 s (fs), no less than before, and
+   bench's time points sit in the idle stretches at tmax: of the five
+   corners, tt, ff and fs ran to the end (ss and sf were stopped) and took
+   1,374, 1,379 and 1,417 s, no less than before, and
    at tt the search passed at code 3 instead of 4, held code 4 and read a
    lowest split of 76.0 mV. So the deck keeps 250 ps. That run also shows
    how close tt's first passing code sits to the 3 to 4 boundary: one code
@@ -273,6 +274,6 @@ kit's subcircuit and parameter expansion for its 2,800 transistors before
 the first time point, then about 1.2 s a nanosecond of transient at tt.
 The expansion is paid once in each whole run and once in each run of the
 model bench. The replica bench is just as sensitive to the step: with
-tmax at 25 ps in place of 10 ps its code-0 lead moved from 86 to 96 ps and
-every code's split at the sense inputs fell by 10 to 40 mV, so its tmax
-stays at 10 ps.
+tmax at 25 ps in place of 10 ps (tt) its code-0 lead moved from 86 to 96 ps
+and the splits at the sense inputs of codes 2 to 6 fell by 12 to 42 mV, so
+its tmax stays at 10 ps.

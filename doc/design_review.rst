@@ -32,7 +32,7 @@ the review of the first cut and were fixed in the second.
        914.3 mV at codes 0, 1, 4 and 7). The replica bench at fs (22.7,
        94.4, 205.6 and 833.0 mV) and row bitline_split of the whole bench
        at every corner, which in the first cut held at tt, ss, sf and fs
-       and missed at ff (64.8 mV). Second cut: the lead chain is a
+       and missed at ff (64.8 mV). Second cut: the WLEN delay chain is a
        gate-for-gate copy of the fire path plus eight inverters, and the
        margin search (R11) absorbs what is left of the residual term;
        bitline_split holds at all five corners with the extracted slice
@@ -139,7 +139,7 @@ the review of the first cut and were fixed in the second.
        the replica bitline reaches 2.7 to 2.96 V at ff.
      - Serious
      - Access devices at l = 0.5. One replica wordline from the row
-       driver's gate types, dropped by RDONE. The lead chain is a copy of the
+       driver's gate types, dropped by RDONE. The WLEN delay chain is a copy of the
        fire path, no device tuned at one corner. The replica wordline's
        wire is the extracted bitline's wire.
      - Replica bench at tt, ss, ff, sf and fs: splits at the bitline ports

@@ -35,7 +35,7 @@ fire path whose first nfet was lengthened to 0.35 um, tuned until the splits
 at codes 0, 1, 4 and 7 met their targets at tt. That tuning held at one
 corner only, and with the long access device the replica skipped the
 bitline's dead time, so lead minus fire was 78 to 107 ps against 20 ps. The
-lead chain is now a gate-for-gate copy of the fire path, behind eight
+WLEN delay chain is now a gate-for-gate copy of the fire path, behind eight
 minimum inverters, and the search absorbs the residual (see the margin
 search below).
 
@@ -90,7 +90,7 @@ corner) showed, after every read of row 0, a second WL0 pulse of about
 200 ps starting 0.85 ns after CLK fell (tt; 0.64 ns at ff, -40 C, 1.98 V),
 with the address latches already open and bit 0's D changing 107 to 181 ps
 before it ended. Cause: WLEN was NOR(copy2, sael), with copy2 the clock ten
-gates late through the lead chain; the real sael clears as soon as the
+gates late through the WLEN delay chain; the real sael clears as soon as the
 clock falls, so WLEN reopened until copy2 caught up. Every read paid for a
 second row activation against precharging bitlines, and the back-to-back
 write case of R3 had its data change under an open wordline. Fix: clki_b
@@ -185,7 +185,7 @@ cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's
 precharge restores both bitlines of both columns. What is left to try: one
 precharge pulse on the selected column pair only, control drivers sized to
 the extracted loads, and the bitline swing cut by dropping the wordline
-from the SAE latch once the lead chain covers the wordline's rise (the first try
+from the SAE latch once the WLEN delay chain covers the wordline's rise (the first try
 of that cut the wordline short, see above). The row stays on the pending
 list with its best figure, 5.95 pJ on the whole bench with the extracted
 slice.
@@ -217,3 +217,16 @@ buffer) also gave only 5 to 13 mV at ss, so a read of a 0 came back wrong.
 Fix: a 10 ps tmax, and SAE delays taken from the control deck's wordline
 to SAE window at codes 5 and 7, so both reads bracket the held code's
 split at every corner.
+
+Whole bench pins beyond the rails (open)
+----------------------------------------
+A review of the whole bench's tables from CI (commit e827b67) found the
+macro's CLK pin 109 to 172 mV above VDD and 76 to 229 mV below ground at
+its edges, and TRIM0 up to 131 mV above and 175 mV below, worst at ss and
+sf. The XSPICE bridge drives each kit buffer's input with a 10 ps edge, and
+the likely path is the buffer's gate-drain coupling, which carries that
+edge onto its output before the output stage turns; no run with slower
+edges has confirmed it yet. The bench, not the macro, is at fault, but the
+macro's input devices see the excursion. Fix to make: bridge edges of about 100
+ps, then rerun the five corners and the set-up bench, since the clock's
+arrival at the pins moves. It stands on the pending list.

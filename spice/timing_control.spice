@@ -11,7 +11,7 @@ XMCK2P clkbuf clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 
 * CE latch, open while CLK is low so the gated clock has no runt
 Xcelatch CE clkb clkbuf ce_l VDD VSS input_latch
 
-* clock gate: clki_b drives the precharge gate, RWLEN, the lead chain and the SAE latch
+* clock gate: clki_b drives the precharge gate, RWLEN, the WLEN delay chain and the SAE latch
 XMCG1N clki_b clkbuf ncg VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMCG2N ncg ce_l VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMCG1P clki_b clkbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -59,7 +59,7 @@ XMSX1N x RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1
 XMSX2N x sael VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMSX1P nsx RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 XMSX2P x sael nsx VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
-* sael: the SAE driver, the lead chain's last NOR, the replica block gate and both read selects
+* sael: the SAE driver, the WLEN delay chain's last NOR, the replica block gate and both read selects
 XMSL1N sael x VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMSL2N sael clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMSL1P nsl x VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
@@ -70,7 +70,7 @@ XMSD1P sae1 sael VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd
 XMSD2N SAE sae1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMSD2P SAE sae1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* Lead chain to WLEN: a copy of the fire path, gate for gate and load for
+* WLEN delay chain: a copy of the fire path, gate for gate and load for
 * load, behind eight minimum inverters. The copy makes the replica wordline
 * lead the row wordline by the fire delay, and the inverters add enough lead
 * that code 0 leaves well under the search margin on the bitlines.

@@ -93,7 +93,7 @@ code passes it holds 7 and raises fail. The code is then held on TRIM, and
 MARGIN stays low, for normal use.
 
 Code 0 fails at every corner, by 40 to 53 mV at the sense inputs, because
-the lead chain makes the row wordline rise after the replica's code-0 trip. The
+the WLEN delay chain makes the row wordline rise after the replica's code-0 trip. The
 replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`, the
 replica column with schematic slice parts on each side) prints each code's
 plain split, signed by the data, at SAE:
@@ -157,6 +157,7 @@ run writes its decks, logs and spec/table.md under build/ (the folder that
 | standby_leakage at ff, stretch (2 uA) | | | 3.60 uA (missed) | | | L, extracted slice |
 | slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
 | model_agreement, model.access_error_pct (15 %) | 5.06 % | 4.90 % | 4.39 % | 4.29 % | 5.85 % | M, model against extracted slice |
+| model_read_function, wrong bits in the model bench's macro reads (0) | 0 | 0 | 0 | 0 | 0 | M, extracted slice |
 | model_split, model.split_mv (80 to 250 mV) | 113.2 mV | 136.7 mV | 116.5 mV | 111.8 mV | 95.9 mV | M, model |
 | logic_bench, logic_reset, logic_routed (0 each) | 0, 0, 0 | | | | | G, logic |
 | logic_setup_slack, logic_hold_slack (0 ns) | 2.243 ns, 0.244 ns | | | | | G, logic, worst of slow and fast |
@@ -239,7 +240,8 @@ It then runs rtl/trim_search.sv on the model in Icarus at the corner's
 supply, reads the macro on transistors at the held code, and prints
 model.access_error_pct against the locked 15 % (row model_agreement) and
 the model's split at its held code (project row model_split, 80 to 250
-mV). `make model-params` writes the fitted parameters into model/params
+mV); project row model_read_function fails the bench's macro reads on any
+wrong bit, so the agreement is never taken against a bad read. `make model-params` writes the fitted parameters into model/params
 and the figures into doc/model_bench.csv:
 
 | Corner | held code (model) | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) |

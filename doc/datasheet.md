@@ -184,11 +184,11 @@ doc/model_mc.csv.
 
 | Corner | held code 5 / 6 / 7 | search fails | parts with a failing read | access mean, highest (ns) | fixed SAE: access (ns), failing parts |
 |---|---|---|---|---|---|
-| tt | 128 / 872 / 0 | 0 | 0 | 1.538, 1.549 | 1.485, 0 |
-| ss | 896 / 104 / 0 | 0 | 0 | 2.345, 2.383 | 2.275, 15 |
-| ff | 0 / 511 / 489 | 0 | 0 | 1.166, 1.178 | 1.135, 0 |
-| sf | 119 / 881 / 0 | 0 | 0 | 1.975, 1.989 | 1.915, 0 |
-| fs | 256 / 744 / 0 | 0 | 0 | 1.944, 1.961 | 1.877, 0 |
+| tt | 124 / 876 / 0 | 0 | 0 | 1.538, 1.548 | 1.485, 0 |
+| ss | 901 / 99 / 0 | 0 | 0 | 2.345, 2.383 | 2.275, 15 |
+| ff | 0 / 508 / 492 | 0 | 0 | 1.166, 1.178 | 1.135, 0 |
+| sf | 118 / 882 / 0 | 0 | 0 | 1.975, 1.989 | 1.915, 0 |
+| fs | 254 / 746 / 0 | 0 | 0 | 1.944, 1.961 | 1.877, 0 |
 
 No part of the 5,000 fails the search or a read at its held code. The
 fixed-SAE column is a conventional design without trim: SAE fires after a
