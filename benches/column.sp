@@ -37,7 +37,7 @@ Cbl1 bl1 0 14f
 Cblb1 blb1 0 14f
 Xpre0 bl0 blb0 pre_b vdd 0 precharge
 Xpre1 bl1 blb1 pre_b vdd 0 precharge
-Xmux bl0 blb0 bl1 blb1 sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 vdd 0 column_mux
+Xmux bl0 blb0 bl1 blb1 sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 pre_b vdd 0 column_mux
 Xwd d wen wbl wblb vdd 0 write_driver
 Xsa sbl sblb sae dout vdd 0 sense_amp
 

@@ -44,7 +44,7 @@ Xb3 s3 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
 * WLEN carries 16 NAND3 inputs, so it gets a buf_4
 Xbe se 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_4
 
-Xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+Xdec a0 a1 a2 a3 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * wordline loads
 Xrow0 wl0 vdd 0 tied_row

@@ -1,6 +1,6 @@
-"""Fits the real-number model to block decks at one corner, runs the trim
-search on it, and compares its access time with a short transistor read of
-the macro at the held code."""
+"""Fits the real-number model to block decks at one corner and runs the trim
+search on it (mode fit), then also compares its access time with a short
+transistor read of the macro at the held code (mode full)."""
 
 import math
 import os
@@ -263,41 +263,21 @@ def parse_search(output):
     return codes, held, fail
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"signoff environment incomplete: {error}")
+def fit_and_search(base, directory, vdd):
+    """The fitted parameters, the slice's port loads and the search's codes, held code and fail flag."""
     v_other = vdd - SUPPLY_STEP
-    base = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
-
-    # with --read CODE, only the macro's two reads at that code
-    if sys.argv[1:2] == ["--read"]:
-        if len(sys.argv) != 3 or sys.argv[2] not in [str(code) for code in range(8)]:
-            raise BenchError("--read needs one code from 0 to 7")
-        code = int(sys.argv[2])
-        reads = read_macro(base, code, directory, vdd)
-        splits = [split for read in reads for split in read["splits"]]
-        print(f"read_access_ns = {max(read['access'] for read in reads):.4f}")
-        print(f"read_split_min_mv = {min(splits):.2f}")
-        print(f"read_split_mean_mv = {sum(splits) / len(splits):.2f}")
-        print(f"read_failures = {sum(read['wrong'] for read in reads)}")
-        return
 
     # the slice's port loads, then the control path at the corner's supply and one step below it
     run_deck("model_ports.sp", "model_ports", base, directory)
     ports = port_capacitances((directory / "model_ports.log").read_text(errors="replace"))
-    base["PORTS"] = ".param " + " ".join(f"c_{port}={value:.4g}f" for port, value in ports.items())
+    base = dict(base, PORTS=".param " + " ".join(f"c_{port}={value:.4g}f" for port, value in ports.items()))
     fits = {}
     for label, supply in (("fit", vdd), ("low", v_other)):
         deck_header = directory / f"header_{label}.spice"
-        header_lines = pathlib.Path(header).read_text().splitlines()
+        header_lines = pathlib.Path(base["HEADER"]).read_text().splitlines()
         supply_lines = [index for index, line in enumerate(header_lines) if line.startswith(".param vdd=")]
         if len(supply_lines) != 1:
-            raise BenchError(f"{header}: {len(supply_lines)} supply lines, expected 1")
+            raise BenchError(f"{base['HEADER']}: {len(supply_lines)} supply lines, expected 1")
         header_lines[supply_lines[0]] = f".param vdd={supply}"
         deck_header.write_text("\n".join(header_lines) + "\n")
         run_deck("model_control.sp", f"model_control_{label}", dict(base, HEADER=deck_header), directory)
@@ -329,25 +309,61 @@ def main():
     params_path.write_text("\n".join(lines) + "\n")
 
     codes, held, fail = search_on_model(params_path, vdd, directory)
+    return params, ports, codes, held, fail
+
+
+def parse_mode(arguments):
+    """The mode and, for --read, the code; anything else fails."""
+    if arguments in (["fit"], ["full"]):
+        return arguments[0], None
+    if arguments[:1] == ["--read"]:
+        if len(arguments) != 2 or arguments[1] not in [str(code) for code in range(8)]:
+            raise BenchError("--read needs one code from 0 to 7")
+        return "read", int(arguments[1])
+    raise BenchError(f"mode {' '.join(arguments) or '(none)'}: give fit, full or --read CODE")
+
+
+def main():
+    mode, code = parse_mode(sys.argv[1:])
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment incomplete: {error}")
+    base = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+
+    # only the macro's two reads at the given code
+    if mode == "read":
+        reads = read_macro(base, code, directory, vdd)
+        splits = [split for read in reads for split in read["splits"]]
+        print(f"read_access_ns = {max(read['access'] for read in reads):.4f}")
+        print(f"read_split_min_mv = {min(splits):.2f}")
+        print(f"read_split_mean_mv = {sum(splits) / len(splits):.2f}")
+        print(f"read_failures = {sum(read['wrong'] for read in reads)}")
+        return
+
+    params, ports, codes, held, fail = fit_and_search(base, directory, vdd)
+    model_access = codes[held]["access"]
+    print(f"held_code = {held}")
+    print(f"search_fail = {fail}")
+    print(f"access_ns = {model_access:.4f}")
+    print(f"split_mv = {codes[held]['split']:.2f}")
+    print(f"margin_mv = {params['margin_mv']:.2f}")
+    print(f"step_mv = {codes[4]['split'] - codes[3]['split']:.2f}")
+    print(f"slice_sae_ff = {ports['sae']:.2f}")
+    if mode == "fit":
+        return
 
     # the macro on transistors at the held code
     reads = read_macro(base, held, directory, vdd)
     transistor_access = sum(read["access"] for read in reads) / len(reads)
     splits = [split for read in reads for split in read["splits"]]
-    transistor_split = sum(splits) / len(splits)
-    model_access = codes[held]["access"]
-
-    print(f"held_code = {held}")
-    print(f"search_fail = {fail}")
-    print(f"access_ns = {model_access:.4f}")
-    print(f"split_mv = {codes[held]['split']:.2f}")
     print(f"transistor_access_ns = {transistor_access:.4f}")
-    print(f"transistor_split_mv = {transistor_split:.2f}")
+    print(f"transistor_split_mv = {sum(splits) / len(splits):.2f}")
     print(f"transistor_read_failures = {sum(read['wrong'] for read in reads)}")
     print(f"access_error_pct = {abs(model_access - transistor_access) / transistor_access * 100:.2f}")
-    print(f"margin_mv = {params['margin_mv']:.2f}")
-    print(f"step_mv = {codes[4]['split'] - codes[3]['split']:.2f}")
-    print(f"slice_sae_ff = {ports['sae']:.2f}")
 
 
 if __name__ == "__main__":

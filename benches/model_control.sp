@@ -22,7 +22,7 @@ Xbt2 t2_in 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Xtc clk vdd 0 0 0 rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b wsel0 wsel1 mrg vdd 0
 + timing_control
 Cwlen wlen 0 10f
-Xdec 0 0 0 0 wlen wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15
+Xdec 0 0 0 0 wlen rdone wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15
 + vdd 0 row_decoder
 Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 Crbl rbl 0 9f

@@ -33,7 +33,7 @@ Xbt2 t2_in 0 0 vbuf vbuf trim2 sky130_fd_sc_hd__buf_2
 
 * control, decoder and replica
 Xtc clk ce we_l a4_l margin_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b wsel0 wsel1 mrg vdd 0 timing_control
-Xdec a0 a1 a2 a3 wlen wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15 vdd 0 row_decoder
+Xdec a0 a1 a2 a3 wlen rdone wld0 wld1 wld2 wld3 wld4 wld5 wld6 wld7 wld8 wld9 wld10 wld11 wld12 wld13 wld14 wld15 vdd 0 row_decoder
 Xrep rwlen pre_b trim0 trim1 trim2 rbl rdone vdd 0 replica_column
 
 * estimated wires, as placed in the top level (spice/issar.spice)
@@ -150,17 +150,17 @@ Rrs6 rs5 rs6 25
 Crs6 rs6 0 2f
 Rrs7 rs6 rs7 25
 Crs7 rs7 0 2f
-Xml0 vdd vdd vdd vdd vdd vdd vdd vdd rs0 vdd 0 0 vdd 0 column_mux
-Xml1 vdd vdd vdd vdd vdd vdd vdd vdd rs1 vdd 0 0 vdd 0 column_mux
-Xml2 vdd vdd vdd vdd vdd vdd vdd vdd rs2 vdd 0 0 vdd 0 column_mux
-Xml3 vdd vdd vdd vdd vdd vdd vdd vdd rs3 vdd 0 0 vdd 0 column_mux
-Xml4 vdd vdd vdd vdd vdd vdd vdd vdd rs4 vdd 0 0 vdd 0 column_mux
-Xml5 vdd vdd vdd vdd vdd vdd vdd vdd rs5 vdd 0 0 vdd 0 column_mux
-Xml6 vdd vdd vdd vdd vdd vdd vdd vdd rs6 vdd 0 0 vdd 0 column_mux
+Xml0 vdd vdd vdd vdd vdd vdd vdd vdd rs0 vdd 0 0 pre_b vdd 0 column_mux
+Xml1 vdd vdd vdd vdd vdd vdd vdd vdd rs1 vdd 0 0 pre_b vdd 0 column_mux
+Xml2 vdd vdd vdd vdd vdd vdd vdd vdd rs2 vdd 0 0 pre_b vdd 0 column_mux
+Xml3 vdd vdd vdd vdd vdd vdd vdd vdd rs3 vdd 0 0 pre_b vdd 0 column_mux
+Xml4 vdd vdd vdd vdd vdd vdd vdd vdd rs4 vdd 0 0 pre_b vdd 0 column_mux
+Xml5 vdd vdd vdd vdd vdd vdd vdd vdd rs5 vdd 0 0 pre_b vdd 0 column_mux
+Xml6 vdd vdd vdd vdd vdd vdd vdd vdd rs6 vdd 0 0 pre_b vdd 0 column_mux
 
 * copy of a row bitline pair: row 0 holds a 0 on BL, row 1 a 1
 Xpre bl blb pre7 vdd 0 precharge
-Xmux bl blb vdd vdd sbl sblb wbl wblb rs7 rsel1_b wsel0 wsel1 vdd 0 column_mux
+Xmux bl blb vdd vdd sbl sblb wbl wblb rs7 rsel1_b wsel0 wsel1 pre_b vdd 0 column_mux
 Xwd 0 wen wbl wblb vdd 0 write_driver
 Xc0 bl blb wl0 cq0 cqb0 vdd 0 bitcell
 Xc1 bl blb wl1 cq1 cqb1 vdd 0 bitcell

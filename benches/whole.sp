@@ -31,7 +31,7 @@ aout [dclk dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrim2 dt
 + dtest_read dfinished dpass ddone dfail]
 + [clk_b ce_b we_b a4_b a3_b a2_b a1_b a0_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b trim2_b trim1_b trim0_b margin_b
 + test_read finished pass done fail] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p input_load=1e-15
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
 
 * read flag and the word the read must return, for the measure only
 aword [dread dword0 dword1 dword2 dword3 dword4 dword5 dword6 dword7]
@@ -85,6 +85,9 @@ Cq7 q7 0 10f
 + v(xissar.sbl0) v(xissar.sblb0) v(xissar.sbl1) v(xissar.sblb1) v(xissar.sbl2) v(xissar.sblb2) v(xissar.sbl3) v(xissar.sblb3) v(xissar.sbl4) v(xissar.sblb4) v(xissar.sbl5) v(xissar.sblb5) v(xissar.sbl6) v(xissar.sblb6) v(xissar.sbl7) v(xissar.sblb7)
 + v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
++ v(xissar.bl0) v(xissar.blb0) v(xissar.bl1) v(xissar.blb1) v(xissar.bl2) v(xissar.blb2) v(xissar.bl3) v(xissar.blb3) v(xissar.bl4) v(xissar.blb4) v(xissar.bl5) v(xissar.blb5) v(xissar.bl6) v(xissar.blb6) v(xissar.bl7) v(xissar.blb7)
++ v(xissar.bl8) v(xissar.blb8) v(xissar.bl9) v(xissar.blb9) v(xissar.bl10) v(xissar.blb10) v(xissar.bl11) v(xissar.blb11) v(xissar.bl12) v(xissar.blb12) v(xissar.bl13) v(xissar.blb13) v(xissar.bl14) v(xissar.blb14) v(xissar.bl15) v(xissar.blb15)
++ v(xissar.rbl) v(we) v(ce) v(a0) v(a1) v(a2) v(a3) v(a4)
 + v(xissar.wld0) v(xissar.d0_l)
 
 * Gear with ngspice's default Sparse solver. KLU took about half the time at
@@ -128,11 +131,47 @@ let sbl6 = v(xissar.sbl6)
 let sblb6 = v(xissar.sblb6)
 let sbl7 = v(xissar.sbl7)
 let sblb7 = v(xissar.sblb7)
+let bl0 = v(xissar.bl0)
+let blb0 = v(xissar.blb0)
+let bl1 = v(xissar.bl1)
+let blb1 = v(xissar.blb1)
+let bl2 = v(xissar.bl2)
+let blb2 = v(xissar.blb2)
+let bl3 = v(xissar.bl3)
+let blb3 = v(xissar.blb3)
+let bl4 = v(xissar.bl4)
+let blb4 = v(xissar.blb4)
+let bl5 = v(xissar.bl5)
+let blb5 = v(xissar.blb5)
+let bl6 = v(xissar.bl6)
+let blb6 = v(xissar.blb6)
+let bl7 = v(xissar.bl7)
+let blb7 = v(xissar.blb7)
+let bl8 = v(xissar.bl8)
+let blb8 = v(xissar.blb8)
+let bl9 = v(xissar.bl9)
+let blb9 = v(xissar.blb9)
+let bl10 = v(xissar.bl10)
+let blb10 = v(xissar.blb10)
+let bl11 = v(xissar.bl11)
+let blb11 = v(xissar.blb11)
+let bl12 = v(xissar.bl12)
+let blb12 = v(xissar.blb12)
+let bl13 = v(xissar.bl13)
+let blb13 = v(xissar.blb13)
+let bl14 = v(xissar.bl14)
+let blb14 = v(xissar.blb14)
+let bl15 = v(xissar.bl15)
+let blb15 = v(xissar.blb15)
+let rbl = v(xissar.rbl)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7
 + v(read) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7)
 + v(test_read) v(finished) v(pass) v(done) v(fail) v(trim0) v(trim1) v(trim2) i(vmacro)
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
++ rbl v(we) v(ce) v(a0) v(a1) v(a2) v(a3) v(a4)
 * WL0 at its driver and bit 0's D at the write driver, for the back-to-back
 * write of rows 0 and 5 (benches/r3_post.py)
 wrdata r3.dat v(xissar.wld0) v(xissar.d0_l)

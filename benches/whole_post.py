@@ -5,8 +5,11 @@ import bisect
 import math
 import os
 import sys
+from array import array
 
 BITS = 8
+BITLINE_COLUMNS = 2 * BITS
+ADDRESS_BITS = 5
 COLUMNS = (
     ["time", "v(clk)"]
     + [f"v(q{bit})" for bit in range(BITS)]
@@ -15,9 +18,12 @@ COLUMNS = (
     + ["v(read)"] + [f"v(word{bit})" for bit in range(BITS)]
     + ["v(test_read)", "v(finished)", "v(pass)", "v(done)", "v(fail)"]
     + ["v(trim0)", "v(trim1)", "v(trim2)", "i(vmacro)"]
+    + [name for column in range(BITLINE_COLUMNS) for name in (f"v(bl{column})", f"v(blb{column})")]
+    + ["v(rbl)", "v(we)", "v(ce)"] + [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
 )
 TEST_READS = 16
 HIGHEST_CODE = 7
+ALL_BITS = (1 << BITS) - 1
 
 # Q is judged this long before the next rising clock edge, and a level must
 # lie within a fifth of the supply from its rail.
@@ -36,39 +42,44 @@ def plain(name):
 
 
 def load(path):
+    """Columns of the table by name. The rows go straight into arrays, since the table is large."""
+    names = [plain(name) for name in COLUMNS]
+    columns = [array("d") for _ in COLUMNS]
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            first = handle.readline()
+            if not first:
+                raise BenchError(f"{path} is empty")
+            header = [plain(name) for name in first.split()]
+            header = ["i(vmacro)" if name == "vmacro#branch" else name for name in header]
+            if header != names:
+                missing = [name for name in names if name not in header]
+                raise BenchError(f"{path}: header has {len(header)} names"
+                                 + (f", lacking {' '.join(missing)}" if missing else "")
+                                 + f", expected {' '.join(COLUMNS)}")
+
+            for number, line in enumerate(handle, start=2):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != len(COLUMNS):
+                    raise BenchError(f"{path} line {number}: {len(fields)} columns, expected {len(COLUMNS)}")
+                try:
+                    values = [float(field) for field in fields]
+                except ValueError:
+                    raise BenchError(f"{path} line {number}: not a number")
+                if not all(math.isfinite(value) for value in values):
+                    raise BenchError(f"{path} line {number}: NaN or infinite value")
+                if columns[0] and values[0] < columns[0][-1]:
+                    raise BenchError(f"{path} line {number}: time goes backwards")
+                for column, value in zip(columns, values):
+                    column.append(value)
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}")
 
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = [plain(name) for name in lines[0].split()]
-    header = ["i(vmacro)" if name == "vmacro#branch" else name for name in header]
-    if header != [plain(name) for name in COLUMNS]:
-        raise BenchError(f"{path}: header has {len(header)} names, expected {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path} line {number}: {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number}: NaN or infinite value")
-        if rows and values[0] < rows[-1][0]:
-            raise BenchError(f"{path} line {number}: time goes backwards")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, need at least 2")
-
-    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path}: {len(columns[0])} data rows, need at least 2")
+    return dict(zip(COLUMNS, columns))
 
 
 def value_at(time, values, when):
@@ -114,7 +125,8 @@ def integral(time, values, start, end):
 
 def lowest(time, values, start, end):
     inside = values[bisect.bisect_left(time, start):bisect.bisect_right(time, end)]
-    return min([value_at(time, values, start), value_at(time, values, end)] + inside)
+    ends = min(value_at(time, values, start), value_at(time, values, end))
+    return min(ends, min(inside)) if inside else ends
 
 
 def logic(value, vdd):
@@ -124,6 +136,16 @@ def logic(value, vdd):
     if value <= RAIL_BAND * vdd:
         return 0
     return None
+
+
+def signed_split(time, data, true_node, complement_node, when, one):
+    """True side minus complement at when, positive when it points to the expected bit."""
+    split = value_at(time, data[true_node], when) - value_at(time, data[complement_node], when)
+    return split if one else -split
+
+
+def mean(values):
+    return sum(values) / len(values)
 
 
 class Reader:
@@ -146,6 +168,37 @@ class Reader:
         return sum(self.bit(f"v({prefix}{bit})", when, what) << bit for bit in range(bits))
 
 
+class Operation:
+    """An access on the macro pins at one rising clock edge."""
+
+    def __init__(self, write, address):
+        self.write = write
+        self.address = address
+
+
+def operations(reader, clock_rises):
+    """The access at each rising clock edge, None where CE is low."""
+    found = []
+    for start in clock_rises:
+        where = f"edge at {start * 1e9:.3f} ns"
+        if not reader.bit("v(ce)", start, where):
+            found.append(None)
+            continue
+        found.append(Operation(bool(reader.bit("v(we)", start, where)),
+                               reader.word("a", start, where, bits=ADDRESS_BITS)))
+    return found
+
+
+def neighbour(accesses, index, step):
+    """The nearest access before (step -1) or after (step +1) edge index, or None."""
+    index += step
+    while 0 <= index < len(accesses):
+        if accesses[index] is not None:
+            return accesses[index]
+        index += step
+    return None
+
+
 def measure(data, vdd):
     time = data["time"]
     half = vdd / 2
@@ -161,13 +214,32 @@ def measure(data, vdd):
 
     clock_rises = crossings(time, data["v(clk)"], half, +1)
     sense_nodes = [f"v({side}{bit})" for bit in range(BITS) for side in ("sbl", "sblb")]
+    bitline_nodes = [f"v({side}{column})" for column in range(BITLINE_COLUMNS) for side in ("bl", "blb")]
+    accesses = operations(reader, clock_rises)
 
     test_reads = 0
+    energy_reads = 0
     searched = {}
     held_word = None
+    sense_splits = []
+    bitline_splits = []
+    by_column = {(column, one): ([], []) for column in range(BITLINE_COLUMNS) for one in (0, 1)}
     for index, start in enumerate(clock_rises):
+        edge = f"edge at {start * 1e9:.3f} ns"
+        read = reader.bit("v(read)", start, edge)
+        access = accesses[index]
+        pins_read = int(access is not None and not access.write)
+        if read != pins_read:
+            problems.append(f"{edge}: the read flag is {read}, but CE and WE on the pins give {pins_read}")
+
+        # write energy of the test writes that a read follows
+        if access is not None and access.write and reader.bit("v(done)", start, edge):
+            following = neighbour(accesses, index, +1)
+            if following is not None and not following.write:
+                charge = orientation * integral(time, supply, start, clock_rises[index + 1])
+                figures.append(("write_energy_pj", vdd * charge * 1e12, 4))
+
         where = f"read at {start * 1e9:.3f} ns"
-        read = reader.bit("v(read)", start, where)
         test = reader.bit("v(test_read)", start, where)
         if not (read or test):
             continue
@@ -211,34 +283,100 @@ def measure(data, vdd):
         if latest is not None and not math.isnan(latest):
             figures.append(("access_ns", (latest - start) * 1e9, 4))
 
-        # Split signed by the expected bit. In sense_amp, SBL above SBLB lets
-        # DA and then OA fall first, OA2 low sets L high, and Q follows L
-        # through two inverters, so SBL above SBLB reads as Q = 1.
+        # Splits at the sense inputs and on the read column's bitlines, signed
+        # by the expected bit. In sense_amp, SBL above SBLB lets DA and then
+        # OA fall first, OA2 low sets L high, and Q follows L through two
+        # inverters, so SBL above SBLB, and BL above BLB, read as Q = 1.
         sense = crossings(time, data["v(sae)"], half, +1, start, end)
         if sense:
+            select = reader.bit("v(a4)", start, where)
+            at_sense, at_bitline = [], []
             for bit in range(BITS):
-                true_side = value_at(time, data[f"v(sbl{bit})"], sense[0])
-                complement = value_at(time, data[f"v(sblb{bit})"], sense[0])
-                split = true_side - complement if expected >> bit & 1 else complement - true_side
-                figures.append(("split_mv", split * 1e3, 2))
+                one = expected >> bit & 1
+                column = 2 * bit + select
+                split = signed_split(time, data, f"v(sbl{bit})", f"v(sblb{bit})", sense[0], one)
+                across = signed_split(time, data, f"v(bl{column})", f"v(blb{column})", sense[0], one)
                 if split <= 0:
-                    problems.append(f"{where}: bit {bit} splits {split * 1e3:.1f} mV, the wrong way")
+                    problems.append(f"{where}: bit {bit} splits {split * 1e3:.1f} mV at the sense inputs, "
+                                    "the wrong way")
+                if across <= 0:
+                    problems.append(f"{where}: bit {bit} splits {across * 1e3:.1f} mV on column {column}'s "
+                                    "bitlines, the wrong way")
+                at_sense.append(split)
+                at_bitline.append(across)
+                by_column[column, one][0].append(split)
+                by_column[column, one][1].append(across)
+            figures += [("split_mv", split * 1e3, 2) for split in at_sense + at_bitline]
+            sense_splits += at_sense
+            bitline_splits += at_bitline
         else:
             problems.append(f"{where}: SAE does not rise")
 
-        charge = orientation * integral(time, supply, start, end)
-        figures.append(("read_energy_pj", vdd * charge * 1e12, 4))
+        # Energy is judged only on a read that another read follows, from a
+        # new address and turning every Q, so that each judged cycle does the
+        # same work.
+        previous = neighbour(accesses, index, -1)
+        following = neighbour(accesses, index, +1)
+        if (following is not None and not following.write and previous is not None and access is not None
+                and previous.address != access.address and before ^ expected == ALL_BITS):
+            charge = orientation * integral(time, supply, start, end)
+            figures.append(("read_energy_pj", vdd * charge * 1e12, 4))
+            energy_reads += 1
 
         swing = max(vdd - lowest(time, data[node], start, end) for node in sense_nodes)
         figures.append(("swing_mv", swing * 1e3, 2))
 
-    # Highest sense input above VDD from the first clock edge on, through
-    # writes and idle cycles as well as reads, since the sense inputs float
-    # whenever the read mux is off.
+    figures.append(("energy_reads", energy_reads, 0))
+    if not energy_reads:
+        problems.append("no test read is followed by a read, comes from a new address and turns every Q, "
+                        "so read_energy_pj has no value")
+
+    for name, splits in (("sense_split", sense_splits), ("bitline_split", bitline_splits)):
+        if splits:
+            figures.append((f"{name}_min_mv", min(splits) * 1e3, 2))
+            figures.append((f"{name}_max_mv", max(splits) * 1e3, 2))
+        elif test_reads:
+            problems.append(f"no test read gave a split, so {name}_min_mv has no value")
+
+    # Mean split of each column's reads of 0 and of 1. A column with reads of
+    # only one kind has no gap and is left out of the largest gap.
+    gaps = ([], [])
+    for column in range(BITLINE_COLUMNS):
+        for node, (prefix, gap) in enumerate((("split", gaps[0]), ("bitline", gaps[1]))):
+            zeros, ones = by_column[column, 0][node], by_column[column, 1][node]
+            if zeros:
+                figures.append((f"{prefix}_zero_mean_c{column}_mv", mean(zeros) * 1e3, 2))
+            if ones:
+                figures.append((f"{prefix}_one_mean_c{column}_mv", mean(ones) * 1e3, 2))
+            if zeros and ones:
+                gap.append(abs(mean(zeros) - mean(ones)))
+    for name, gap in (("split_gap_mv", gaps[0]), ("bitline_split_gap_mv", gaps[1])):
+        if gap:
+            figures.append((name, max(gap) * 1e3, 2))
+        elif test_reads:
+            problems.append(f"no column has test reads of both 0 and 1, so {name} has no value")
+
+    # Rails from the first clock edge on, through writes and idle cycles as
+    # well as reads, since the sense inputs float whenever the read mux is off.
     if clock_rises:
         settled = bisect.bisect_left(time, clock_rises[0])
-        highest = max(max(data[node][settled:]) for node in sense_nodes)
-        figures.append(("sense_over_vdd_mv", (highest - vdd) * 1e3, 1))
+
+        def highest(nodes):
+            return max(max(data[node][settled:]) for node in nodes)
+
+        def lowest_of(nodes):
+            return min(min(data[node][settled:]) for node in nodes)
+
+        figures += [
+            ("bitline_over_vdd_mv", (highest(bitline_nodes) - vdd) * 1e3, 1),
+            ("sense_over_vdd_mv", (highest(sense_nodes) - vdd) * 1e3, 1),
+            ("rbl_over_vdd_mv", (highest(["v(rbl)"]) - vdd) * 1e3, 1),
+            ("bitline_low_mv", lowest_of(bitline_nodes) * 1e3, 1),
+            ("sense_low_mv", lowest_of(sense_nodes) * 1e3, 1),
+            ("rbl_low_mv", lowest_of(["v(rbl)"]) * 1e3, 1),
+            ("clk_high_mv", (highest(["v(clk)"]) - vdd) * 1e3, 1),
+            ("clk_low_mv", lowest_of(["v(clk)"]) * 1e3, 1),
+        ]
     else:
         problems.append("CLK never rises through VDD/2")
 

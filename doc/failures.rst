@@ -154,6 +154,68 @@ time points. Cause: KLU's solution of this matrix at 85 C is noisy at the
 microvolt level, and the step control follows the noise. Fix: the whole
 bench uses Sparse at every corner (benches/whole.sp says why).
 
+Row wordline late behind the gated predecoder
+---------------------------------------------
+Once WLEN was gated into the upper predecode lines, the row wordline rose
+through a NAND3, the line inverter and the row NAND2, two gates more than
+before. With six of the eight lead inverters left, the replica bench at tt
+raised WL0 905 ps after CLK while SAE fired at 783 ps at code 0 and 906 ps
+at code 4, so codes 0 to 4 had no split at all and code 5 only 21 mV at
+the bitline. Six of the eight inverters are now gone, and WL0 rises about
+10 ps after code 0's SAE, as before.
+
+Replica detector slow under its new load
+----------------------------------------
+RDONE now drives the row decoder's cut and the replica wordline's stop as
+well as the SAE latch. With the 1 um detector it rose 110 to 170 ps after
+RBL passed VDD/2 (scratch runs of the replica bench's deck with the cut
+nodes saved, tt), RWL fell about 250 ps after the threshold, and RBL went
+to ground at every code. The detector is now skewed (3.0 um pfet, 0.6 um
+nfet) to trip near 1.1 V, and its copy in the WLEN delay chain with it.
+
+Unarmed wordline cut
+--------------------
+The first cut took RDONE into the lower predecode lines behind a copy of
+one upper line only. At code 0, where RDONE comes before the row wordline
+has risen, WL0 reached 0.70 V and was cut (tt). ARMED now follows WLEN
+through a copy of the row gate and driver as well, so the cut waits until
+the wordline is up.
+
+Replica bitline clamp that latched
+----------------------------------
+To hold RBL at VSS when the replica wordline falls, an nfet gated by RDONE
+was put from RBL to VSS. At 1.5 um it beat the replica precharge, and with
+the detector it formed a latch that held RBL at 0 V from power-up (scratch
+run at tt). PRE_B is now in series with it, so it acts only in the access
+phase, and RBL's lowest point at code 0 is 81 mV below ground at tt
+against 236 mV before (replica bench).
+
+Read mux left on through the read
+---------------------------------
+To keep the pass pfets' turn-off kick off the sense inputs and let them
+follow their bitlines, the read selects were made static (NOR2 of WE_L and
+A4) and the mux stayed on through every read. The whole bench at tt with
+the extracted slice then passed the search at code 0 and held code 1, and
+its test reads split 1.4 to 10.7 mV at the sense inputs when SAE crossed
+VDD/2 while every Q still came out right. With the inputs tied to bitlines
+that go on developing, the latch resolved on the split of 50 to 100 ps
+after SAE, so the margin read no longer measured the split at SAE. Holding
+SAE back until the wordline cut gave every code at least the cut's minimum
+wordline width of development, and code 0 split 207 mV (scratch replica
+deck). The read selects are again a NOR3 with sael, so the mux turns off as
+SAE rises; their output inverter is half the former size, so the turn-off
+follows SAE's own edge.
+
+Sense amplifier slimmed too far
+-------------------------------
+The first slimmer StrongARM had a 1 um tail, 0.9 um input halves and 1 um
+cross nfets. Its offset sigma was 18.3 mV at sf (sa_offset, 30 seeds),
+against 15 mV. With 2 um cross nfets it was 13.0 mV, with 1.4 um input
+halves as well 10.1 mV, and with 1.2 um halves 11.0 mV (scratch runs of the
+same bench at sf). The cross nfets' mismatch counts more than the review's
+estimate, because at 1 um they are only 0.15 um2. The input halves stay at
+1.4 um and the cross nfets are 2.5 um; the tail is 1 um.
+
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.

@@ -9,14 +9,15 @@ array set size {
     pre_eq      {0.42 0.15}
     read_pass   {1.5  0.15}
     write_pass  {1.5  0.15}
+    sense_pre   {0.42 0.15}
     wd_inv_n    {0.42 0.15}
     wd_inv_p    {0.84 0.15}
     wd_down     {2.0  0.15}
     wd_cross    {0.84 0.15}
     wd_hold     {0.42 0.15}
-    sa_tail     {2.0  0.15}
+    sa_tail     {1.0  0.15}
     sa_in       {2.8  0.36}
-    sa_nx       {3.0  0.15}
+    sa_nx       {2.5  0.15}
     sa_px       {1.0  0.15}
     sa_reset    {0.42 0.15}
     sa_buf_p    {0.84 0.15}
@@ -43,6 +44,10 @@ set bitline_x {1.8 4.8 7.8 10.8}
 set shield_x {0.3 6.3}
 set vss_x 0.3
 set vdd_x 11.8
+# kick and kickb rise to the couplers in metal2 lanes, WBL and WBLB to the
+# write band in metal4 lanes, at the slice's edges
+set kick_x {1.3 11.3}
+set write_x {0.9 11.7}
 
 # rail height and clearance, channel track pitch, and how far a gate pad
 # reaches from its diffusion (n and p)
@@ -69,6 +74,7 @@ proc via1 {x y {m1 h}} {
     cbox metal2 $x $y 0.26 0.32
 }
 proc via2 {x y} { cbox via2 $x $y 0.28 0.28; cbox metal2 $x $y 0.28 0.37; cbox metal3 $x $y 0.33 0.33 }
+proc via3 {x y} { cbox via3 $x $y 0.32 0.32; cbox metal3 $x $y 0.44 0.33; cbox metal4 $x $y 0.33 0.33 }
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -193,13 +199,163 @@ proc build {} {
         load bitslice
         cellname delete (UNNAMED)
 
+        # Tier C: write driver, at the foot of the slice
+        set yRC 0
+        set yC_vss [power_rail VSS $yRC]
+        set yCn [expr {$yRC + $rail + $rail_gap + max([lindex $size(wd_down) 0], [lindex $size(wd_inv_n) 0])}]
+        set tC_wen [expr {$yCn + $npad + 0.31}]
+        set tC_d [expr {$tC_wen + $track}]
+        set tC_2 [expr {$tC_d + $track}]
+        set tC_1 [expr {$tC_2 + $track}]
+        set yCp [expr {$tC_1 + 0.31 + $ppad}]
+        set yR3 [expr {$yCp + max([lindex $size(wd_inv_p) 0], [lindex $size(wd_cross) 0], [lindex $size(wd_hold) 0]) + $rail_gap}]
+        set yC_vdd [power_rail VDD $yR3]
+
+        # slots a micron apart; WBL comes down at MN1's drain, WBLB at MN3's
+        set sc 5.9
+        fet mdn n wd_inv_n [expr {$sc-2}] $yCn up
+        fet mdp p wd_inv_p [expr {$sc-2}] $yCp down
+        fet mn2 n wd_down [expr {$sc-1}] $yCn up
+        fet mn1 n wd_down $sc $yCn up
+        fet mp3 p wd_hold $sc $yCp down
+        fet mp1 p wd_cross [expr {$sc+1}] $yCp down
+        fet mp2 p wd_cross [expr {$sc+2}] $yCp down
+        fet mn3 n wd_down [expr {$sc+3}] $yCn up
+        fet mp4 p wd_hold [expr {$sc+3}] $yCp down
+        fet mn4 n wd_down [expr {$sc+4}] $yCn up
+        strap mdp mdn
+        strap mp3 mn1
+        strap mp4 mn3
+        foreach {name side} {mdn left mn2 left mn4 right} { stripe_to $name $side $yC_vss }
+        foreach {name side} {mdp left mp3 left mp1 right mp2 left mp4 right} { stripe_to $name $side $yC_vdd }
+        link mn2 right mn1 left
+        link mn3 right mn4 left
+        set ywbl [link mp3 right mp1 left]
+        set ywblb [link mp2 right mp4 left]
+
+        # DB to MN2's gate
+        set xdb [sd mdn right]
+        vwire metal2 $xdb [sd_via mdn right] [sd_via mdp right]
+        via1 $xdb $tC_2
+        hwire metal1 $xdb [gx mn2] $tC_2 0.26
+        stub mn2 $tC_2
+        mcon [gx mn2] $tC_2
+        # D to the inverter and MN4
+        hwire metal1 [gx mdn] [gx mn4] $tC_d 0.26
+        mcon [gx mdn] $tC_d
+        stub mn4 $tC_d
+        mcon [gx mn4] $tC_d
+        tag D metal1 [expr {[gx mn4] - 1.1}] $tC_d
+        # WEN to both strapped pairs
+        hwire metal1 [gx mn1] [gx mn3] $tC_wen 0.26
+        mcon [gx mn1] $tC_wen
+        mcon [gx mn3] $tC_wen
+        tag WEN metal1 [expr {[gx mn1] + 0.5}] $tC_wen
+        # WBL and WBLB, each also to the other side's cross-coupled pfet
+        set xwbl [sd mn1 right]
+        set xwblb [sd mn3 left]
+        vwire metal2 $xwbl [sd_via mn1 right] $yC_vdd
+        via1 $xwbl $ywbl v
+        via1 $xwbl $tC_1
+        hwire metal1 $xwbl [gx mp2] $tC_1 0.26
+        stub mp2 $tC_1
+        mcon [gx mp2] $tC_1
+        vwire metal2 $xwblb [sd_via mn3 left] $yC_vdd
+        via1 $xwblb $ywblb v
+        via1 $xwblb $tC_2
+        hwire metal1 [gx mp1] $xwblb $tC_2 0.26
+        stub mp1 $tC_2
+        mcon [gx mp1] $tC_2
+        # out to the write lanes over the VDD rail
+        foreach x [list $xwbl $xwblb] lane $write_x {
+            via2 $x $yC_vdd
+            hwire metal3 $x $lane $yC_vdd 0.33
+            via3 $lane $yC_vdd
+        }
+
+        # Tier M: margin logic. kick = nand(D, MRG) on the left, kickb =
+        # nand(db, MRG) its mirror, the D inverter on the axis. Each NAND has
+        # MRG outside, next to VSS, the data input inside and its output at
+        # the inner stripes.
+        set yRMs [expr {$yR3 + $rail + $rail_gap}]
+        set yM_vss [power_rail VSS $yRMs]
+        set yMn [expr {$yRMs + $rail + $rail_gap + [lindex $size(mg_nand_n) 0]}]
+        set tM_mrg [expr {$yMn + $npad + 0.31}]
+        set tM_d [expr {$tM_mrg + $track}]
+        set tM_db [expr {$tM_d + $track}]
+        set tM_kick [expr {$tM_db + $track}]
+        set yMp [expr {$tM_kick + 0.31 + $ppad}]
+        set yRM [expr {$yMp + max([lindex $size(mg_inv_p) 0], [lindex $size(mg_nand_p) 0]) + $rail_gap}]
+        set yM_vdd [power_rail VDD $yRM]
+
+        fet mgin n mg_inv_n $axis $yMn up
+        fet mgip p mg_inv_p $axis $yMp down
+        strap mgip mgin
+        stripe_to mgin left $yM_vss
+        stripe_to mgip left $yM_vdd
+        set xmdb [sd mgin right]
+        vwire metal2 $xmdb [sd_via mgin right] [sd_via mgip right]
+
+        foreach {no ni po pi sign lane} [list mga2n mga1n mga2p mga1p -1 [lindex $kick_x 0] mgb2n mgb1n mgb2p mgb1p 1 [lindex $kick_x 1]] {
+            set xo [expr {$axis + $sign*2.0}]
+            set xi [expr {$axis + $sign*1.0}]
+            set outside [expr {$sign < 0 ? "left" : "right"}]
+            set inside [expr {$sign < 0 ? "right" : "left"}]
+            fet $no n mg_nand_n $xo $yMn up
+            fet $ni n mg_nand_n $xi $yMn up
+            fet $po p mg_nand_p $xo $yMp down
+            fet $pi p mg_nand_p $xi $yMp down
+            strap $po $no
+            strap $pi $ni
+            # n in series from VSS outside to the output inside; p in
+            # parallel with VDD on the facing stripes
+            stripe_to $no $outside $yM_vss
+            link $no $inside $ni $outside
+            link $po $inside $pi $outside
+            stripe_to $po $inside $yM_vdd
+            stripe_to $pi $outside $yM_vdd
+            # output: inner stripes of both, the outer p stripe, and out to the kick lane
+            set xn [sd $ni $inside]
+            set xp [sd $po $outside]
+            vwire metal2 $xn [sd_via $ni $inside] [sd_via $pi $inside]
+            via1 $xn $tM_kick
+            vwire metal2 $xp $tM_kick [sd_via $po $outside]
+            via1 $xp $tM_kick
+            hwire metal1 $lane $xn $tM_kick 0.26
+            via1 $lane $tM_kick
+            mcon [gx $no] $tM_mrg
+        }
+
+        # MRG across the slice in metal3, down to both outer gates
+        set yMRG [expr {$yMn - [lindex $size(mg_nand_n) 0]/2.}]
+        set xmrg [expr {$axis - 0.3}]
+        hwire metal1 [gx mga2n] [gx mgb2n] $tM_mrg 0.26
+        via1 $xmrg $tM_mrg
+        vwire metal2 $xmrg $yMRG $tM_mrg
+        via2 $xmrg $yMRG
+        pin MRG metal3 0 [expr {$yMRG-0.165}] $W [expr {$yMRG+0.165}]
+
+        # D to the inverter and NAND A, db on to NAND B, and D down to the
+        # write driver
+        set xd [expr {$axis - 1.5}]
+        hwire metal1 $xd $axis $tM_d 0.26
+        via1 $xd $tM_d
+        mcon [gx mga1n] $tM_d
+        mcon $axis $tM_d
+        hwire metal1 $xmdb [gx mgb1n] $tM_db 0.26
+        via1 $xmdb $tM_db
+        mcon [gx mgb1n] $tM_db
+        via1 $xd $tC_d
+        vwire metal2 $xd $tC_d $tM_d
+
         # Tier A: output buffers, NAND latch and Q driver of the sense amplifier
-        set yA_vss [power_rail VSS 0]
+        set yRA [expr {$yRM + $rail + $rail_gap}]
+        set yA_vss [power_rail VSS $yRA]
         set wn 0
         foreach k {sa_buf_n sa_nand_n sa_qi_n sa_q_n} { set wn [expr {max($wn, [lindex $size($k) 0])}] }
         set wp 0
         foreach k {sa_buf_p sa_nand_p sa_qi_p sa_q_p} { set wp [expr {max($wp, [lindex $size($k) 0])}] }
-        set yAn [expr {$rail + $rail_gap + $wn}]
+        set yAn [expr {$yRA + $rail + $rail_gap + $wn}]
         set tA0 [expr {$yAn + $npad + 0.31}]
         for {set i 1} {$i < 4} {incr i} { set tA$i [expr {$tA0 + $i*$track}] }
         set yAp [expr {$tA3 + 0.31 + $ppad}]
@@ -267,8 +423,9 @@ proc build {} {
         hop m15 m17 $tA2
         hop m17 m23 $tA3
 
-        # OA and OB come down beside their first inverters, through jogs of equal length
-        set xoa 1.0
+        # OA and OB come down beside their first inverters, through jogs of
+        # equal length, inside the kick lanes
+        set xoa 2.2
         set xob [expr {2*$axis - $xoa}]
         hwire metal1 $xoa [gx m11] $tA3 0.26
         via1 $xoa $tA3
@@ -278,8 +435,7 @@ proc build {} {
         mcon [gx m15] $tA3
         set yjog [expr {$yAp + 1.0}]
 
-        vwire metal2 $out(m29) 0 $yAp
-        pin Q metal2 [expr {$out(m29)-0.07}] 0 [expr {$out(m29)+0.07}] 0.5
+        tag Q metal2 $out(m29) [expr {[edge m30 bottom] + 0.5*[lindex $size(sa_q_n) 0]}]
 
         set yR1 [power_rail VDD $yA_vdd]
 
@@ -290,13 +446,15 @@ proc build {} {
         set yBn [expr {$tB_ob + 0.31 + $npad}]
 
         # The input devices are halves in ABBA order (A is M1, B is M2), each
-        # 2s apart. M3 and M4 sit where their sources line up with the drains
-        # of the inner halves, and the tail halves where theirs line up with
-        # the sources.
+        # 2s apart, with the tail halves at the ends of the row. M3 and M4 sit
+        # below the inner halves, their sources in line with the halves'
+        # outer stripes.
         set l_in [lindex $size(sa_in) 1]
+        set w_in [expr {[lindex $size(sa_in) 0] / 2.}]
+        set w_nx [lindex $size(sa_nx) 0]
         set s [expr {$l_in/2. + 0.47}]
         set d [expr {$s + $l_in/2. + 0.145 + [lindex $size(sa_nx) 1]/2. + 0.145}]
-        set tail [expr {$s - $l_in/2. - 0.145 + [lindex $size(sa_tail) 1]/2. + 0.145}]
+        set tail [expr {3*$s + $l_in/2. + 0.29 + 0.27 + [lindex $size(sa_tail) 1]/2. + 0.29}]
         set pitch 1.0
 
         # pfets (cross pair, output reset, internal reset) over M3 and M4;
@@ -318,7 +476,7 @@ proc build {} {
         foreach {mx mn side ytrack gate xt} [list m5 m3 left $tB_oa m6 $xoa m6 m4 right $tB_ob m5 $xob] {
             set x [sd $mx $side]
             via1 $x $ylink($mx) v
-            vwire metal2 $x $yjog [sd_via $mn $side 0.1]
+            vwire metal2 $x $yjog [sd_via $mn $side 0.25]
             via1 $x $ytrack
             hwire metal1 $x [gx $gate] $ytrack 0.26
             mcon [gx $gate] $ytrack
@@ -336,278 +494,193 @@ proc build {} {
             via1 $xe [pad_y $mo]
         }
 
-        # input quad, tail halves and the bars of DA, DB and TAIL
-        set w_nx [lindex $size(sa_nx) 0]
-        set yDA [expr {$yBn + $w_nx + 0.45}]
-        set yDB [expr {$yDA + 0.7}]
-        set w_in [expr {[lindex $size(sa_in) 0] / 2.}]
-        set yQ [expr {$yDB + $w_in/2. + 0.9}]
-        foreach {name x pads} [list m1a [expr {$axis-3*$s}] up m2a [expr {$axis-$s}] down \
-                                    m2b [expr {$axis+$s}] down m1b [expr {$axis+3*$s}] up] {
-            set yline [expr {$pads eq "up" ? $yQ + $w_in/2. : $yQ - $w_in/2.}]
-            fet $name n sa_in $x $yline $pads 2
+        # Above M3 and M4: the SAE line, the DB, DA and TAIL bars, then the
+        # row of the quad and the tail halves
+        set ySAE [expr {$yBn + $w_nx + 0.35}]
+        set ybar(DB) [expr {$ySAE + 0.7}]
+        set ybar(DA) [expr {$ybar(DB) + 0.7}]
+        set ybar(T) [expr {$ybar(DA) + 0.7}]
+        set yQ [expr {$ybar(T) + 0.5}]
+        foreach {name x} [list m1a [expr {$axis-3*$s}] m2a [expr {$axis-$s}] m2b [expr {$axis+$s}] m1b [expr {$axis+3*$s}]] {
+            fet $name n sa_in $x [expr {$yQ + $w_in}] up 2
         }
-        set yT [expr {$yQ + $w_in/2. + 0.9}]
-        set yM0 [expr {$yT + 0.6}]
-        fet m0a n sa_tail [expr {$axis-$tail}] $yM0 down 2
-        fet m0b n sa_tail [expr {$axis+$tail}] $yM0 down 2
-        set yR2 [expr {$yM0 + [lindex $size(sa_tail) 0]/2. + $rail_gap}]
-        stripe_to m0a left [expr {$yR2 + $rail/2.}]
-        stripe_to m0b right [expr {$yR2 + $rail/2.}]
+        fet m0a n sa_tail [expr {$axis-$tail}] $yQ down 2
+        fet m0b n sa_tail [expr {$axis+$tail}] $yQ down 2
+        link m0a right m1a left
+        link m1b right m0b left
 
-        # DA: M9, M3 and the outer drains of M1; DB the mirror. Both bars
-        # span the same length.
-        vwire metal2 [sd m9 right] [sd_via m9 right] $yDA
-        vwire metal2 [sd m10 left] [sd_via m10 left] $yDB
-        via2 [sd m9 right] $yDA
-        via2 [sd m10 left] $yDB
-        hwire metal3 [sd m9 right] [sd m1b right] $yDA 0.33
-        hwire metal3 [sd m1a left] [sd m10 left] $yDB 0.33
-        foreach {name side} {m1a left m1b right} {
-            vwire metal2 [sd $name $side] $yDA [sd_via $name $side]
-            via2 [sd $name $side] $yDA
+        # The quad's stripes from the left are TAIL DA, TAIL DB, DB TAIL and
+        # DA TAIL, and every one goes down to its bar, so that nothing of the
+        # tail or the drains passes the input bars on top.
+        foreach {name side net} {m1a left T m1a right DA m2a left T m2a right DB m2b left DB m2b right T m1b left DA m1b right T} {
+            set x [sd $name $side]
+            vwire metal2 $x $ybar($net) [sd_via $name $side]
+            via2 $x $ybar($net)
         }
-        vwire metal2 [sd m3 right] [sd_via m3 right 0.9] $yDA
-        via2 [sd m3 right] $yDA
-        vwire metal2 [sd m2a left] $yDB [sd_via m2a left]
-        via2 [sd m2a left] $yDB
-        vwire metal2 [sd m2b right] [sd_via m4 left 0.9] [sd_via m2b right]
-        via2 [sd m2b right] $yDB
+        # DA: M9, M3 and the drains of M1; DB the mirror. Both bars span the same length.
+        vwire metal2 [sd m9 right] [sd_via m9 right] $ybar(DA)
+        vwire metal2 [sd m10 left] [sd_via m10 left] $ybar(DB)
+        via2 [sd m9 right] $ybar(DA)
+        via2 [sd m10 left] $ybar(DB)
+        vwire metal2 [sd m3 right] [sd_via m3 right 0.9] $ybar(DA)
+        via2 [sd m3 right] $ybar(DA)
+        vwire metal2 [sd m4 left] [sd_via m4 left 0.9] $ybar(DB)
+        via2 [sd m4 left] $ybar(DB)
+        hwire metal3 [sd m9 right] [sd m1b left] $ybar(DA) 0.33
+        hwire metal3 [sd m1a right] [sd m10 left] $ybar(DB) 0.33
+        hwire metal3 [sd m1a left] [sd m1b right] $ybar(T) 0.33
 
-        # TAIL: inner stripes of the quad and the tail halves
-        foreach {name side} {m1a right m1b left} {
-            vwire metal2 [sd $name $side] [sd_via $name $side] $yT
-            via2 [sd $name $side] $yT
-        }
-        foreach {name side half hside} {m2a right m0a right m2b left m0b left} {
-            vwire metal2 [sd $name $side] [sd_via $name $side] [sd_via $half $hside 0.2]
-            via2 [sd $name $side] $yT
-        }
-        hwire metal3 [sd m1a right] [sd m1b left] $yT 0.33
-
-        # SBL on the top pads of M1, SBLB on the bottom pads of M2, bars of equal length
-        set xs [expr {$d + 2*$pitch - [lindex $size(sa_px) 1]/2. - 0.145}]
-        set xsl [expr {$axis - $xs}]
-        set xslb [expr {$axis + $xs}]
-        hwire metal1 $xsl [gx m1b] [pad_y m1a] 0.23
-        hwire metal1 [gx m1a] $xslb [pad_y m2a] 0.23
-        via1 $xsl [pad_y m1a]
-        via1 $xslb [pad_y m2a]
-
-        # SAE: tail gates, joined to the reset bars on both sides
+        # SAE: tail gates under the quad, joined to the reset bars on both sides
         set ysae [pad_y m0a]
         hwire metal1 [expr {$axis-$xsae}] [expr {$axis+$xsae}] $ysae 0.23
-        set ysae3 [expr {$yM0 + [lindex $size(sa_tail) 0]/4.}]
         foreach sign {-1 1} {
             set xe [expr {$axis + $sign*$xsae}]
             via1 $xe $ysae
-            vwire metal2 $xe [pad_y m7] $ysae3
-            via2 $xe $ysae3
+            vwire metal2 $xe [pad_y m7] $ysae
+            via2 $xe $ySAE
         }
-        pin SAE metal3 0 [expr {$ysae3-0.165}] $W [expr {$ysae3+0.165}]
+        pin SAE metal3 0 [expr {$ySAE-0.165}] $W [expr {$ySAE+0.165}]
 
-        set yB_vss [power_rail VSS $yR2]
+        # Each pad's metal spans both stripes of its half, so that every input
+        # faces a tail stripe and a drain of its own side at the same
+        # distance. SBLB joins the pads of the inner halves, SBL the outer
+        # pads, raised in li over it.
+        set ypad [pad_y m1a]
+        set ysbl [expr {$ypad + 0.4}]
+        foreach name {m1a m2a m2b m1b} {
+            hwire metal1 [expr {[sd $name left]-0.115}] [expr {[sd $name right]+0.115}] $ypad 0.23
+        }
+        hwire metal1 [gx m2a] [gx m2b] $ypad 0.23
+        foreach name {m1a m1b} {
+            stub $name $ysbl
+            mcon [gx $name] $ysbl
+        }
+        hwire metal1 [gx m1a] [gx m1b] $ysbl 0.23
 
-        # Couplers of the margin block, in tier B beside the input quad and
-        # mirrored about the axis. Source and drain are joined to SBL (SBLB)
-        # by a bar onto its line, kept out from under the SAE line, and the
-        # gate pad turns towards the axis.
-        set xcp 1.5
+        # Couplers of the margin block, beside the quad and mirrored about
+        # the axis, each with its gate on its kick lane. Source and drain are
+        # joined near the top.
         set wc [lindex $size(mg_couple) 0]
-        set yc_top [expr {$yR2 - 0.45}]
-        set yjoin [expr {$ysae3 - 0.3}]
-        foreach {name sign xline} [list mca -1 $xsl mcb 1 $xslb] {
-            set x [expr {$axis + $sign*($axis - $xcp)}]
-            fet $name n mg_couple $x [expr {$yc_top - $wc}] down
-            set outer [expr {$sign < 0 ? "left" : "right"}]
-            hwire metal1 [sd $name $outer] $xline $yjoin 0.23
-            via1 $xline $yjoin
-            set xk($name) [expr {$x - $sign*0.5}]
-            hwire metal1 [gx $name] $xk($name) [pad_y $name] 0.23
-            via1 $xk($name) [pad_y $name]
+        foreach name {mca mcb} lane $kick_x {
+            fet $name n mg_couple $lane [expr {$yQ + $w_in - $wc}] down
+            set yjoin($name) [expr {[edge $name top] - 0.2}]
+            hwire metal1 [sd $name left] [sd $name right] $yjoin($name) 0.23
+            vwire metal2 $lane $tM_kick [pad_y $name]
+            via1 $lane [pad_y $name]
         }
 
-        # Tier M: margin logic. kick = nand(D, MRG) on the left, kickb =
-        # nand(db, MRG) its mirror, the D inverter on the axis. Each NAND has
-        # MRG outside, next to VSS, the data input inside and its output at
-        # the inner stripes.
-        set yMn [expr {$yR2 + $rail + $rail_gap + [lindex $size(mg_nand_n) 0]}]
-        set tM_mrg [expr {$yMn + $npad + 0.31}]
-        set tM_d [expr {$tM_mrg + $track}]
-        set tM_db [expr {$tM_d + $track}]
-        set tM_kick [expr {$tM_db + $track}]
-        set yMp [expr {$tM_kick + 0.31 + $ppad}]
-        set yRM [expr {$yMp + max([lindex $size(mg_inv_p) 0], [lindex $size(mg_nand_p) 0]) + $rail_gap}]
-        set yRC [expr {$yRM + $rail + $rail_gap}]
+        # The rail keeps 0.7 um from the SBL bar, which faces SBLB on its
+        # other side, so that the two inputs carry about the same load.
+        set yR2 [expr {$ysbl + 0.115 + 0.7}]
+        set yB_vss [power_rail VSS $yR2]
+        stripe_to m0a left $yB_vss
+        stripe_to m0b right $yB_vss
 
-        fet mgin n mg_inv_n $axis $yMn up
-        fet mgip p mg_inv_p $axis $yMp down
-        strap mgip mgin
-        stripe_to mgin left [expr {$yR2 + $rail/2.}]
-        stripe_to mgip left [expr {$yRM + $rail/2.}]
-        set xmdb [sd mgin right]
-        vwire metal2 $xmdb [sd_via mgin right] [sd_via mgip right]
-
-        foreach {no ni po pi sign coupler} {mga2n mga1n mga2p mga1p -1 mca mgb2n mgb1n mgb2p mgb1p 1 mcb} {
-            set xo [expr {$axis + $sign*2.0}]
-            set xi [expr {$axis + $sign*1.0}]
-            set outside [expr {$sign < 0 ? "left" : "right"}]
-            set inside [expr {$sign < 0 ? "right" : "left"}]
-            fet $no n mg_nand_n $xo $yMn up
-            fet $ni n mg_nand_n $xi $yMn up
-            fet $po p mg_nand_p $xo $yMp down
-            fet $pi p mg_nand_p $xi $yMp down
-            strap $po $no
-            strap $pi $ni
-            # n in series from VSS outside to the output inside; p in
-            # parallel with VDD on the facing stripes
-            stripe_to $no $outside [expr {$yR2 + $rail/2.}]
-            link $no $inside $ni $outside
-            link $po $inside $pi $outside
-            stripe_to $po $inside [expr {$yRM + $rail/2.}]
-            stripe_to $pi $outside [expr {$yRM + $rail/2.}]
-            # output: inner stripes of both, the outer p stripe, and on to the coupler's gate
-            set xn [sd $ni $inside]
-            set xp [sd $po $outside]
-            vwire metal2 $xn [sd_via $ni $inside] [sd_via $pi $inside]
-            via1 $xn $tM_kick
-            vwire metal2 $xp $tM_kick [sd_via $po $outside]
-            via1 $xp $tM_kick
-            hwire metal1 $xk($coupler) $xn $tM_kick 0.26
-            vwire metal2 $xk($coupler) [pad_y $coupler] $tM_kick
-            via1 $xk($coupler) $tM_kick
-            mcon [gx $no] $tM_mrg
-        }
-
-        # MRG across the slice in metal3, down to both outer gates
-        set yMRG [expr {$yMn - [lindex $size(mg_nand_n) 0]/2.}]
-        set xmrg [expr {$axis - 0.3}]
-        hwire metal1 [gx mga2n] [gx mgb2n] $tM_mrg 0.26
-        via1 $xmrg $tM_mrg
-        vwire metal2 $xmrg $yMRG $tM_mrg
-        via2 $xmrg $yMRG
-        pin MRG metal3 0 [expr {$yMRG-0.165}] $W [expr {$yMRG+0.165}]
-
-        # D to the inverter and NAND A, db on to NAND B
-        set xd [expr {$axis - 1.5}]
-        hwire metal1 $xd $axis $tM_d 0.26
-        via1 $xd $tM_d
-        mcon [gx mga1n] $tM_d
-        mcon $axis $tM_d
-        hwire metal1 $xmdb [gx mgb1n] $tM_db 0.26
-        via1 $xmdb $tM_db
-        mcon [gx mgb1n] $tM_db
-
-        set yM_vdd [power_rail VDD $yRM]
-        set yC_vss [power_rail VSS $yRC]
-
-        # Tier C: write driver
-        set yCn [expr {$yRC + $rail + $rail_gap + max([lindex $size(wd_down) 0], [lindex $size(wd_inv_n) 0])}]
-        set tC_wen [expr {$yCn + $npad + 0.31}]
-        set tC_d [expr {$tC_wen + $track}]
-        set tC_2 [expr {$tC_d + $track}]
-        set tC_1 [expr {$tC_2 + $track}]
-        set yCp [expr {$tC_1 + 0.31 + $ppad}]
-        set yR3 [expr {$yCp + max([lindex $size(wd_inv_p) 0], [lindex $size(wd_cross) 0], [lindex $size(wd_hold) 0]) + $rail_gap}]
-
-        # slots a micron apart; WBL comes down at MN1's drain, WBLB at MN3's
-        set sc 5.9
-        fet mdn n wd_inv_n [expr {$sc-2}] $yCn up
-        fet mdp p wd_inv_p [expr {$sc-2}] $yCp down
-        fet mn2 n wd_down [expr {$sc-1}] $yCn up
-        fet mn1 n wd_down $sc $yCn up
-        fet mp3 p wd_hold $sc $yCp down
-        fet mp1 p wd_cross [expr {$sc+1}] $yCp down
-        fet mp2 p wd_cross [expr {$sc+2}] $yCp down
-        fet mn3 n wd_down [expr {$sc+3}] $yCn up
-        fet mp4 p wd_hold [expr {$sc+3}] $yCp down
-        fet mn4 n wd_down [expr {$sc+4}] $yCn up
-        strap mdp mdn
-        strap mp3 mn1
-        strap mp4 mn3
-        foreach {name side} {mdn left mn2 left mn4 right} { stripe_to $name $side [expr {$yRC + $rail/2.}] }
-        foreach {name side} {mdp left mp3 left mp1 right mp2 left mp4 right} { stripe_to $name $side [expr {$yR3 + $rail/2.}] }
-        link mn2 right mn1 left
-        link mn3 right mn4 left
-        set ywbl [link mp3 right mp1 left]
-        set ywblb [link mp2 right mp4 left]
-
-        # DB to MN2's gate
-        set xdb [sd mdn right]
-        vwire metal2 $xdb [sd_via mdn right] [sd_via mdp right]
-        via1 $xdb $tC_2
-        hwire metal1 $xdb [gx mn2] $tC_2 0.26
-        stub mn2 $tC_2
-        mcon [gx mn2] $tC_2
-        # D to the inverter and MN4
-        hwire metal1 [gx mdn] [gx mn4] $tC_d 0.26
-        mcon [gx mdn] $tC_d
-        stub mn4 $tC_d
-        mcon [gx mn4] $tC_d
-        tag D metal1 [expr {[gx mn4] - 1.1}] $tC_d
-        # and down to the margin block
-        via1 $xd $tC_d
-        vwire metal2 $xd $tM_d $tC_d
-        # WEN to both strapped pairs
-        hwire metal1 [gx mn1] [gx mn3] $tC_wen 0.26
-        mcon [gx mn1] $tC_wen
-        mcon [gx mn3] $tC_wen
-        tag WEN metal1 [expr {[gx mn1] + 0.5}] $tC_wen
-        # WBL and WBLB, each also to the other side's cross-coupled pfet
-        set xwbl [sd mn1 right]
-        set xwblb [sd mn3 left]
-        set yCtop [expr {$yR3 + $rail}]
-        vwire metal2 $xwbl [sd_via mn1 right] $yCtop
-        via1 $xwbl $ywbl v
-        via1 $xwbl $tC_1
-        hwire metal1 $xwbl [gx mp2] $tC_1 0.26
-        stub mp2 $tC_1
-        mcon [gx mp2] $tC_1
-        vwire metal2 $xwblb [sd_via mn3 left] $yCtop
-        via1 $xwblb $ywblb v
-        via1 $xwblb $tC_2
-        hwire metal1 [gx mp1] $xwblb $tC_2 0.26
-        stub mp1 $tC_2
-        mcon [gx mp1] $tC_2
-
-        set yC_vdd [power_rail VDD $yR3]
-
-        # Tier D: precharge, read pass and write pass under the bitlines, with a
-        # band of metal3 lines between the pfets and the write pass
+        # Tier D: the sense lines over the rails, read pass and sense
+        # precharge, the read selects, bitline precharge, the write band and
+        # the write pass
+        set yD1 [expr {$yR2 + $rail + $rail_gap}]
+        set yD_vdd1 [power_rail VDD $yD1]
+        set yDrd [expr {$yD1 + $rail + $rail_gap + [lindex $size(read_pass) 0]}]
         lassign $bitline_x bl0 blb0 bl1 blb1
-        set yDpre [expr {$yR3 + $rail + $rail_gap + max([lindex $size(pre_pull) 0], [lindex $size(pre_eq) 0])}]
-        set yDrd [expr {$yDpre + $ppad + 0.35 + [lindex $size(read_pass) 0]}]
-        set band {SBLB SBL RSEL1_B RSEL0_B WBLB WBL WSEL1 WSEL0}
-        foreach net $band { set yl($net) [expr {$yDrd + $ppad + 0.5 + 0.7*[lsearch $band $net]}] }
-        set yDw [expr {$yl(WSEL0) + 0.55 + [lindex $size(write_pass) 0]}]
 
+        # read pass, gate bars on top
+        set sx [expr {[lindex $size(read_pass) 1]/2. + 0.145}]
         foreach c {0 1} bl [list $bl0 $bl1] blb [list $blb0 $blb1] {
-            # precharge: pull-ups with drains on the bitlines, equaliser between them
-            set sx [expr {[lindex $size(pre_pull) 1]/2. + 0.145}]
-            fet pre${c}_mp1 p pre_pull [expr {$bl - $sx}] $yDpre up
-            fet pre${c}_mp2 p pre_pull [expr {$blb + $sx}] $yDpre up
-            fet pre${c}_mp3 p pre_eq [expr {($bl + $blb)/2.}] $yDpre up
-            stripe_to pre${c}_mp1 left $yC_vdd
-            stripe_to pre${c}_mp2 right $yC_vdd
-            via1 $bl [link pre${c}_mp1 right pre${c}_mp3 left] v
-            via1 $blb [link pre${c}_mp3 right pre${c}_mp2 left] v
-            # read pass, gate bar up to its select line
-            set sx [expr {[lindex $size(read_pass) 1]/2. + 0.145}]
             fet mr$c p read_pass [expr {$bl + $sx}] $yDrd up
             fet mr${c}b p read_pass [expr {$blb - $sx}] $yDrd up
             sd_via mr$c left
             sd_via mr${c}b right
-            foreach name [list mr$c mr${c}b] side {right left} net {SBL SBLB} {
-                vwire metal2 [sd $name $side] [sd_via $name $side] $yl($net)
-                via2 [sd $name $side] $yl($net)
-            }
             hwire metal1 [gx mr$c] [gx mr${c}b] [pad_y mr$c] 0.23
-            set xr [expr {$blb - 0.96}]
+        }
+
+        # sense precharge either side of the axis, sources inside and drains
+        # in line with the inner halves of the quad
+        set xps [expr {$axis - 0.52}]
+        fet mps p sense_pre $xps $yDrd up
+        fet mpsb p sense_pre [expr {2*$axis - $xps}] $yDrd up
+        stripe_to mps right $yD_vdd1
+        stripe_to mpsb left $yD_vdd1
+        hwire metal1 [gx mps] [gx mpsb] [pad_y mps] 0.23
+        set xsl [sd mps left]
+        set xslb [sd mpsb right]
+
+        # SBL on a line over the VDD rail, SBLB on one over the VSS rail. The
+        # two lines are mirror images, and each input drops straight from its
+        # precharge drain to its bar in the amplifier.
+        foreach name {mr0 mr1} {
+            set x [sd $name right]
+            vwire metal2 $x $yD_vdd1 [sd_via $name right 0.15]
+            via2 $x $yD_vdd1
+        }
+        foreach name {mr0b mr1b} {
+            set x [sd $name left]
+            vwire metal2 $x $yB_vss [sd_via $name left 0.15]
+            via2 $x $yB_vss
+        }
+        vwire metal2 $xsl $ysbl [sd_via mps left]
+        via2 $xsl $yD_vdd1
+        via1 $xsl $ysbl
+        vwire metal2 $xslb $ypad [sd_via mpsb right]
+        via2 $xslb $yB_vss
+        via1 $xslb $ypad
+        foreach name {mca mcb} inner {right left} line [list $yD_vdd1 $yB_vss] {
+            set x [sd $name $inner]
+            via1 $x $yjoin($name) v
+            vwire metal2 $x $yjoin($name) $line
+            via2 $x $line
+        }
+        hwire metal3 [expr {[sd mca right]-0.2}] [expr {[sd mr1 right]+0.2}] $yD_vdd1 0.33
+        hwire metal3 [expr {[sd mr0b left]-0.2}] [expr {[sd mcb left]+0.2}] $yB_vss 0.33
+        tag SBL metal3 [sd mr0 right] $yD_vdd1
+        tag SBLB metal3 [sd mr1b left] $yB_vss
+        # Extraction couples facing metal3 edges up to 8 um apart. A VDD line
+        # above the SBL line and a VSS line below the SBLB line keep the
+        # select lines and the amplifier's bars from facing either input,
+        # and they sit far enough out to add little load.
+        set yshd [expr {$yD_vdd1 + 2.0}]
+        set yshs [expr {$yB_vss - 1.9}]
+        hwire metal3 0 $W $yshd 0.33
+        via2 $vdd_x $yshd
+        hwire metal3 0 $W $yshs 0.33
+        via2 $vss_x $yshs
+
+        # read selects over the gate bars, PRE_B above them
+        set yl(RSEL1_B) [expr {[pad_y mr0] + 0.6}]
+        set yl(RSEL0_B) [expr {$yl(RSEL1_B) + 0.7}]
+        set ypre [expr {$yl(RSEL0_B) + 0.6}]
+        foreach c {0 1} bl [list $bl0 $bl1] blb [list $blb0 $blb1] {
+            set xr [expr {($bl + $blb)/2.}]
             via1 $xr [pad_y mr$c]
             vwire metal2 $xr [pad_y mr$c] $yl(RSEL${c}_B)
             via2 $xr $yl(RSEL${c}_B)
-            # write pass, gate bar down to its select line
-            set sx [expr {[lindex $size(write_pass) 1]/2. + 0.145}]
+        }
+        via1 $axis [pad_y mps]
+        vwire metal2 $axis [pad_y mps] $ypre
+        via1 $axis $ypre
+
+        # precharge: pull-ups with drains on the bitlines, equaliser between them
+        set yDpre [expr {$ypre + 0.32}]
+        set yD2 [expr {$yDpre + max([lindex $size(pre_pull) 0], [lindex $size(pre_eq) 0]) + $rail_gap}]
+        set yD_vdd2 [power_rail VDD $yD2]
+        set sx [expr {[lindex $size(pre_pull) 1]/2. + 0.145}]
+        foreach c {0 1} bl [list $bl0 $bl1] blb [list $blb0 $blb1] {
+            fet pre${c}_mp1 p pre_pull [expr {$bl - $sx}] $yDpre down
+            fet pre${c}_mp2 p pre_pull [expr {$blb + $sx}] $yDpre down
+            fet pre${c}_mp3 p pre_eq [expr {($bl + $blb)/2.}] $yDpre down
+            stripe_to pre${c}_mp1 left $yD_vdd2
+            stripe_to pre${c}_mp2 right $yD_vdd2
+            via1 $bl [link pre${c}_mp1 right pre${c}_mp3 left] v
+            via1 $blb [link pre${c}_mp3 right pre${c}_mp2 left] v
+        }
+        pin PRE_B metal1 0 [expr {$ypre-0.115}] $W [expr {$ypre+0.115}]
+
+        # write band and write pass, gate bars down to the select lines
+        set band {WBLB WBL WSEL1 WSEL0}
+        foreach net $band { set yl($net) [expr {$yD2 + $rail + 0.45 + 0.7*[lsearch $band $net]}] }
+        set yDw [expr {$yl(WSEL0) + 0.55 + [lindex $size(write_pass) 0]}]
+        set sx [expr {[lindex $size(write_pass) 1]/2. + 0.145}]
+        foreach c {0 1} bl [list $bl0 $bl1] blb [list $blb0 $blb1] {
             fet mw$c n write_pass [expr {$bl + $sx}] $yDw up
             fet mw${c}b n write_pass [expr {$blb - $sx}] $yDw up
             sd_via mw$c left
@@ -617,26 +690,20 @@ proc build {} {
                 via2 [sd $name $side] $yl($net)
             }
             hwire metal1 [gx mw$c] [gx mw${c}b] [pad_y mw$c] 0.23
-            set xw [expr {$c == 0 ? $axis - $xs : $axis + $xs}]
+            set xw [expr {($bl + $blb)/2.}]
             via1 $xw [pad_y mw$c]
             vwire metal2 $xw $yl(WSEL${c}) [pad_y mw$c]
             via2 $xw $yl(WSEL${c})
         }
-        hwire metal3 [expr {[sd mr0 right]-0.2}] [expr {[sd mr1 right]+0.2}] $yl(SBL) 0.33
-        hwire metal3 [expr {[sd mr0b left]-0.2}] [expr {[sd mr1b left]+0.2}] $yl(SBLB) 0.33
-        hwire metal3 [expr {[sd mw0 right]-0.2}] [expr {[sd mw1 right]+0.2}] $yl(WBL) 0.33
-        hwire metal3 [expr {[sd mw0b left]-0.2}] [expr {[sd mw1b left]+0.2}] $yl(WBLB) 0.33
+        lassign $write_x lane_wbl lane_wblb
+        hwire metal3 [expr {$lane_wbl-0.22}] [expr {[sd mw1 right]+0.2}] $yl(WBL) 0.33
+        hwire metal3 [expr {[sd mw0b left]-0.2}] [expr {$lane_wblb+0.22}] $yl(WBLB) 0.33
+        foreach x $write_x net {WBL WBLB} {
+            via3 $x $yl($net)
+            vwire metal4 $x $yC_vdd $yl($net) 0.3
+        }
         foreach net {RSEL0_B RSEL1_B WSEL0 WSEL1} {
             pin $net metal3 0 [expr {$yl($net)-0.165}] $W [expr {$yl($net)+0.165}]
-        }
-        tag SBL metal3 [sd mr0 right] $yl(SBL)
-        tag SBLB metal3 [sd mr0b left] $yl(SBLB)
-        pin PRE_B metal1 0 [expr {[pad_y pre0_mp1]-0.115}] $W [expr {[pad_y pre0_mp1]+0.115}]
-
-        # down to the write driver and the sense amplifier
-        foreach {x net yend} [list $xwbl WBL $yCtop $xwblb WBLB $yCtop $xsl SBL [pad_y m1a] $xslb SBLB [pad_y m2a]] {
-            vwire metal2 $x $yend $yl($net)
-            via2 $x $yl($net)
         }
 
         # array: 16 rows of access devices at the row pitch, cores left schematic
@@ -657,21 +724,21 @@ proc build {} {
         }
         set ytop [expr {$y0 + ($rows-1)*$row_pitch + $npad + 0.8}]
         foreach x $bitline_x net {BL0 BLB0 BL1 BLB1} {
-            vwire metal2 $x [expr {[yc pre0_mp1] - 0.2}] [expr {$ytop + 0.5}]
+            vwire metal2 $x [yc mr0] [expr {$ytop + 0.5}]
             pin $net metal2 [expr {$x-0.07}] $ytop [expr {$x+0.07}] [expr {$ytop+0.5}]
         }
 
         # shields with substrate taps under them, and a VSS bar over the array
-        set ybar [expr {$ytop + 1.0}]
-        hwire metal1 0 $W $ybar $rail
-        tap_strip p 0.13 [expr {$W-0.13}] $ybar
+        set ybar_top [expr {$ytop + 1.0}]
+        hwire metal1 0 $W $ybar_top $rail
+        tap_strip p 0.13 [expr {$W-0.13}] $ybar_top
         set ytap [expr {$yDw - [lindex $size(write_pass) 0]}]
         foreach x $shield_x {
-            vwire metal2 $x [expr {$x == $vss_x ? 0 : $ytap - 0.3}] [expr {$ybar + 0.2}] 0.33
-            via1 $x $ybar
-            vwire psubdiff $x $ytap [expr {$ybar - 0.17}] 0.34
-            vwire psubdiffcont $x [expr {$ytap + 0.15}] [expr {$ybar - 0.35}] 0.17
-            vwire locali $x [expr {$ytap + 0.07}] $ybar 0.17
+            vwire metal2 $x [expr {$x == $vss_x ? 0 : $ytap - 0.3}] [expr {$ybar_top + 0.2}] 0.33
+            via1 $x $ybar_top
+            vwire psubdiff $x $ytap [expr {$ybar_top - 0.17}] 0.34
+            vwire psubdiffcont $x [expr {$ytap + 0.15}] [expr {$ybar_top - 0.35}] 0.17
+            vwire locali $x [expr {$ytap + 0.07}] $ybar_top 0.17
             for {set r 0} {$r < $rows} {incr r} {
                 set yv [expr {$y0 + $r*$row_pitch + 1.33}]
                 cbox viali $x $yv 0.17 0.17
@@ -681,20 +748,17 @@ proc build {} {
             }
         }
         # the left shield runs down to every VSS rail, a strap on the right joins the VDD rails
-        via1 $vss_x $yA_vss v
-        via1 $vss_x $yB_vss v
-        via1 $vss_x $yC_vss v
-        vwire metal2 $vdd_x $yR1 [expr {$yR3 + $rail}] 0.33
-        via1 $vdd_x $yR1 v
-        via1 $vdd_x $yM_vdd v
-        via1 $vdd_x $yC_vdd v
-        pin VSS metal1 0 0 0.2 $rail
+        foreach y [list $yC_vss $yM_vss $yA_vss $yB_vss] { via1 $vss_x $y v }
+        vwire metal2 $vdd_x $yC_vdd $yD_vdd2 0.33
+        foreach y [list $yC_vdd $yM_vdd $yR1 $yD_vdd1 $yD_vdd2] { via1 $vdd_x $y v }
+        pin VSS metal1 0 $yRC 0.2 [expr {$yRC + $rail}]
         pin VDD metal1 0 $yR3 0.2 [expr {$yR3 + $rail}]
 
-        # n-wells: tiers A and B, tier M, tiers C and D
-        rect nwell 0 [expr {$yAp - 0.5}] $W [expr {$yBp + 0.6}]
+        # n-wells: tier C, tier M, tiers A and B, tier D
+        rect nwell 0 [expr {$yCp - 0.5}] $W [expr {$yR3 + $rail + 0.15}]
         rect nwell 0 [expr {$yMp - 0.5}] $W [expr {$yRM + $rail + 0.15}]
-        rect nwell 0 [expr {$yCp - 0.5}] $W [expr {$yDrd + 0.6}]
+        rect nwell 0 [expr {$yAp - 0.5}] $W [expr {$yBp + 0.6}]
+        rect nwell 0 [expr {$yD1 - 0.15}] $W [expr {$yD2 + $rail + 0.15}]
 
         writeall force
         gds write bitslice

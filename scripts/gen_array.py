@@ -62,7 +62,7 @@ def bitslice():
     out += ["", "* periphery",
             "Xpre0 BL0 BLB0 PRE_B VDD VSS precharge",
             "Xpre1 BL1 BLB1 PRE_B VDD VSS precharge",
-            "Xmux BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB RSEL0_B RSEL1_B WSEL0 WSEL1 VDD VSS column_mux",
+            "Xmux BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB RSEL0_B RSEL1_B WSEL0 WSEL1 PRE_B VDD VSS column_mux",
             "Xwd D WEN WBL WBLB VDD VSS write_driver",
             "Xsa SBL SBLB SAE Q VDD VSS sense_amp",
             "Xmg D MRG SBL SBLB VDD VSS margin",
@@ -108,7 +108,7 @@ def issar(split=False):
             "Xtc CLK CE we_l a4_l margin_l rdone pre_b latch_g latch_gb wlen rwlen sae wen rsel0_b rsel1_b"
             f" wsel0 wsel1 mrg {supply['control']} VSS timing_control",
             f"Cwlen wlen VSS {fmt(WLEN_C)}",
-            wrap(["Xdec", "a0_l", "a1_l", "a2_l", "a3_l", "wlen"] + [f"wld{r}" for r in range(ROWS)]
+            wrap(["Xdec", "a0_l", "a1_l", "a2_l", "a3_l", "wlen", "rdone"] + [f"wld{r}" for r in range(ROWS)]
                  + [supply["decoder"], "VSS", "row_decoder"]),
             f"Xrep rwlen pre_b TRIM0 TRIM1 TRIM2 rbl rdone {supply['replica']} VSS replica_column",
             f"Crbl rbl VSS {fmt(RBL_C)}"]

@@ -1,7 +1,7 @@
 * column_mux: 2:1 read and write pass devices
-.subckt column_mux BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB RSEL0_B RSEL1_B WSEL0 WSEL1 VDD VSS
-* Read pass, column 0: 0.84 um keeps the sense node under 2 fF and the
-* bitline a few kohm away.
+.subckt column_mux BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB RSEL0_B RSEL1_B WSEL0 WSEL1 PRE_B VDD VSS
+* Read pass, column 0: 1.5 um keeps the sense input within a few tens of
+* mV of its bitline until SAE; at 0.84 um it lagged by half the split.
 XMR0 BL0 RSEL0_B SBL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XMR0B BLB0 RSEL0_B SBLB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 * read pass, column 1
@@ -13,4 +13,8 @@ XMW0B WBLB WSEL0 BLB0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 p
 * write pass, column 1
 XMW1 WBL WSEL1 BL1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XMW1B WBLB WSEL1 BLB1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* Sense-input precharge: holds SBL and SBLB at VDD while the mux is off
+* in precharge, so the pass devices' turn-off before a write cannot lift them
+XMPS SBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMPSB SBLB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends

@@ -1,7 +1,7 @@
 * sense_amp: StrongARM latch, NAND output latch and Q driver
 .subckt sense_amp SBL SBLB SAE Q VDD VSS
-* tail: DA and DB fall in about 80 ps at ss
-XM0 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* tail: half the former 2 um, DA and DB still fall within SAE's own rise at ss
+XM0 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * Input pair: 1 um2 a side, sigma(Vth) near 4 mV. Each side is two halves so
 * that the layout can place them in a common-centroid quad.
@@ -10,9 +10,11 @@ XM1B DA SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4
 XM2A DB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
 XM2B DB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.36 ad=0.41 as=0.41 pd=3.4 ps=3.4
 
-* cross-coupled nfets: their offset counts about 0.6x at the input
-XM3 OA OB DA VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XM4 OB OA DB VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+* Cross-coupled nfets: their offset counts about 0.6x at the input. At 1 um
+* they took the offset sigma to 18 mV at sf, at 2 um to 10 mV; 2.5 um keeps
+* it under 10 mV at every corner for five sixths of the former 3 um.
+XM3 OA OB DA VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+XM4 OB OA DB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
 
 * cross-coupled pfets: wider ones only slow OA and OB
 XM5 OA OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

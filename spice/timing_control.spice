@@ -27,12 +27,20 @@ XMWD2N wd2 wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMWD2P wd2 wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XMWD3N wlen_db wd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMWD3P wlen_db wd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-* PRE_B: 48 precharge gates, the replica precharge, the latch-enable inverter
-* and the wire, about 60 fF
-XMPB1N PRE_B clki_b npb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XMPB2N npb wlen_db VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* Precharge also waits for SAE to fall. The sense amplifiers' reset lifts
+* their inputs by the charge that their firing took off them, and when the
+* sense inputs were already being precharged it took them 122 to 146 mV
+* above VDD (replica bench, tt to ff).
+XMSBN saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSBP saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+* PRE_B: 64 precharge gates, the replica precharge and clamp, the
+* latch-enable inverter and the wire, about 70 fF
+XMPB1N PRE_B clki_b npb VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMPB2N npb wlen_db npb2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMPB3N npb2 saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMPB1P PRE_B clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMPB2P PRE_B wlen_db VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMPB3P PRE_B saeb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * input latch enables: open while precharge is on; 14 latches, about 30 fF each
 XMLGN LATCH_G PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
@@ -64,35 +72,29 @@ XMSL1N sael x VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.
 XMSL2N sael clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMSL1P nsl x VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMSL2P sael clki_b nsl VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-* SAE: eight sense-amplifier tails and resets and the SAE wire, about 60 fF
+* SAE: eight sense-amplifier tails and resets and the SAE wire, about 50 fF
 XMSD1N sae1 sael VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XMSD1P sae1 sael VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMSD2N SAE sae1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMSD2P SAE sae1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* WLEN delay chain: a copy of the fire path, gate for gate and load for
-* load, behind eight minimum inverters. The copy makes the replica wordline
-* lead the row wordline by the fire delay, and the inverters add enough lead
-* that code 0 leaves well under the search margin on the bitlines.
+* WLEN delay chain: a copy of the fire path, gate for gate, behind two
+* minimum inverters. The copy makes the replica wordline lead the row
+* wordline by the fire delay, and the inverters add enough lead that code 0
+* leaves well under the search margin on the bitlines. The row wordline now
+* rises through the upper predecode line and the row NAND2, two gates more
+* than the replica's, which six of the former eight inverters make up.
 XML1N lead1 clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XML1P lead1 clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XML2N lead2 lead1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XML2P lead2 lead1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML3N lead3 lead2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML3P lead3 lead2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML4N lead4 lead3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML4P lead4 lead3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML5N lead5 lead4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML5P lead5 lead4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML6N lead6 lead5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML6P lead6 lead5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML7N lead7 lead6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML7P lead7 lead6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XML8N lead8 lead7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML8P lead8 lead7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 * detector copy
-XMC1N copy1 lead8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMC1P copy1 lead8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMC1N copy1 lead2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XMC1P copy1 lead2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+* RDONE's gates in the row decoder's cut and the replica's wordline stop and
+* clamp, as gate capacitors
+XMC1LN VSS copy1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMC1LP VDD copy1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.09 as=2.09 pd=15.0 ps=15.0
 * latch copy: x, then sael, whose second input is the real sael so that the
 * wordlines fall one gate after the SAE latch sets
 XMC2AN copy2 copy1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
@@ -100,25 +102,26 @@ XMC2BN copy2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd
 XMC2AP ncp2 copy1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 XMC2BP copy2 VSS ncp2 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 * copy3 = NOR3(copy2, sael, clki_b). The real sael clears as soon as the
-* clock falls, while copy2 follows the clock ten gates later; as a NOR2 of
+* clock falls, while copy2 follows the clock four gates later; as a NOR2 of
 * copy2 and sael it reopened WLEN for about 200 ps at the start of every
 * precharge after a read (design failures, wordline pulse in precharge).
 * clki_b holds it shut from the clock's fall. Its pfet sits next to VDD,
 * since it settles first on a rising clock, and copy2, the last to
-* arrive, next to the output; three 4.5 um pfets in series match the
-* former two of 3.0 um.
-XMC3AN copy3 copy2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMC3BN copy3 sael VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMC3CN copy3 clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMC3CP ncp3c clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
-XMC3BP ncp3 sael ncp3c VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
-XMC3AP copy3 copy2 ncp3 VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.6 ps=9.6
-* SAE driver copy; WLEN carries sixteen row NAND3 inputs and its wire, about
-* as much as SAE, so the wordlines fall as SAE rises
-XMC4N copy4 copy3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XMC4P copy4 copy3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XMC5N WLEN copy4 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMC5P WLEN copy4 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* arrive, next to the output. The copy's last three stages are the fire
+* path's at a third of its width, because WLEN carries about a third of
+* SAE's load, so each stage keeps the fanout of the gate it copies.
+XMC3AN copy3 copy2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMC3BN copy3 sael VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMC3CN copy3 clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMC3CP ncp3c clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XMC3BP ncp3 sael ncp3c VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XMC3AP copy3 copy2 ncp3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* SAE driver copy: WLEN carries the four upper predecode gates, the cut's
+* ARMED gate and its wire, about 20 fF
+XMC4N copy4 copy3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMC4P copy4 copy3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMC5N WLEN copy4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.39 as=0.39 pd=3.2 ps=3.2
+XMC5P WLEN copy4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.9 ps=5.9
 
 * write enable and write column selects
 XMWE1N wen_b clki nwe VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
@@ -141,9 +144,12 @@ XMWS1AP nws1 wen_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 
 XMWS1BP WSEL1 a4b nws1 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
 * Read column selects: NOR3 of WE_L, the column bit and sael, so the read mux
-* turns off as SAE rises and the latch's kickback stays off the bitlines. The
-* output inverter is sized to the sixteen read pass gates and the wire (about
-* 50 fF), so the mux turns off within SAE's own rise.
+* turns off as SAE rises and the latch samples the split at SAE. Left on
+* through the read, the mux let the bitlines' later development reach the
+* latch while it resolved, and margin reads passed at code 0 (design
+* failures, read mux left on). The output inverter is sized to the sixteen
+* read pass gates and the wire, so the mux is off within SAE's own rise; at
+* half this size margin reads passed at code 0.
 XMRS0AN rs0 WE_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRS0BN rs0 A4_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRS0CN rs0 sael VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3

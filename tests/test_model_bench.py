@@ -295,11 +295,27 @@ def test_fill_leaves_no_field():
         model_bench.fill(text, {"HEADER": "h.spice"}, "deck")
 
 
-@pytest.mark.parametrize("arguments", [["--read"], ["--read", "8"], ["--read", "12"], ["--read", "5", "6"]])
-def test_read_only_needs_one_code(monkeypatch, tmp_path, arguments):
+# modes
+
+@pytest.mark.parametrize("arguments, mode", [(["fit"], ("fit", None)), (["full"], ("full", None)),
+                                             (["--read", "5"], ("read", 5)), (["--read", "0"], ("read", 0))])
+def test_parse_mode_takes_each_mode(arguments, mode):
+    assert model_bench.parse_mode(arguments) == mode
+
+
+@pytest.mark.parametrize("arguments", [[], ["Fit"], ["fast"], ["fit", "full"], ["full", "5"], ["read", "5"],
+                                       ["--read"], ["--read", "8"], ["--read", "12"], ["--read", "5", "6"]])
+def test_main_fails_on_a_missing_or_unknown_mode(monkeypatch, tmp_path, arguments):
     for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(sys, "argv", ["model_bench.py"] + arguments)
     with pytest.raises(BenchError):
         model_bench.main()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_script_exits_non_zero_without_a_mode(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "mode" in result.stderr

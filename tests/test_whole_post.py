@@ -1,5 +1,6 @@
 """Tests of benches/whole_post.py on synthetic whole.dat tables."""
 
+import bisect
 import math
 import os
 import subprocess
@@ -34,21 +35,34 @@ def search_reads(codes):
     """Both reads of each code, given as code: (high read passes, low read passes)."""
     reads = []
     for code, (high_ok, low_ok) in codes.items():
-        reads.append({"kind": "search", "word": 0xFF, "code": code, "result": 0xFF if high_ok else 0xEF})
-        reads.append({"kind": "search", "word": 0x00, "code": code, "result": 0x00 if low_ok else 0x10})
+        reads.append({"kind": "search", "word": 0xFF, "address": 15, "code": code,
+                      "result": 0xFF if high_ok else 0xEF})
+        reads.append({"kind": "search", "word": 0x00, "address": 0, "code": code,
+                      "result": 0x00 if low_ok else 0x10})
     return reads
 
 
-def bench(test_words=CHECKERBOARD, codes=None, held=None, q_delays=None, current=100e-6,
-          current_pulses=(), split_drop=0.12, drops=None, final_pass=True, final_finished=True,
-          final_fail=False, edit=None):
-    """Two writes, the search, one idle cycle, then one test read a cycle.
+def read_address(read):
+    """Row read // 2, with A4 going 1, 0, 0, 1, so that the address changes on every read and each
+    column of the checkerboard reads both 0 and 1."""
+    return (1 - (read + 1) // 2 % 2) << 4 | (read // 2) % 16
 
-    edit(reads) may change any read: result (the word Q ends at), skip_q (bits
-    that never move), glitch (bits that go to the word and come back 15 ns
-    after CLK, after the controller has sampled Q), bounce (bits that reach
-    the word, fall back and reach it again 0.7 ns later), flip (bits whose
-    split has the wrong sign), no_sae.
+
+def bench(test_words=CHECKERBOARD, test_ops=None, codes=None, held=None, q_delays=None, current=100e-6,
+          current_pulses=(), split_drop=0.12, drops=None, bitline_drop=None, bitline_drops=None,
+          other_drop=0.05, final_pass=True, final_finished=True, final_fail=False, edit=None):
+    """Two writes, the search, one idle cycle, then one test access a cycle.
+
+    The test accesses are test_ops, dicts of address and word with write set
+    on writes, or else one read of each of test_words. edit(reads) may change
+    any read: result (the word Q ends at), skip_q (bits that never move),
+    glitch (bits that go to the word and come back 15 ns after CLK, after the
+    controller has sampled Q), bounce (bits that reach the word, fall back and
+    reach it again 0.7 ns later), flip (bits whose sense inputs split the
+    wrong way), flip_bitline (the same on the bitlines), sense_drop and
+    bitline_drop (the read's drop at SAE), sae_at (SAE's rise after CLK),
+    no_sae. The column that A4 does not select splits the wrong way by
+    other_drop.
     """
     codes = {0: (True, True)} if codes is None else codes
     if held is None:
@@ -56,15 +70,25 @@ def bench(test_words=CHECKERBOARD, codes=None, held=None, q_delays=None, current
         held = min(passing[0] + 1, 7) if passing else 7
     q_delays = q_delays or [0.8e-9] * 8
     drops = drops or {}
+    bitline_drop = split_drop if bitline_drop is None else bitline_drop
+    bitline_drops = bitline_drops or {}
+    if test_ops is None:
+        test_ops = [{"word": word, "address": read_address(read)} for read, word in enumerate(test_words)]
 
-    reads = search_reads(codes) + [{"kind": "test", "word": word} for word in test_words]
+    tests = [dict(op, kind="test_write" if op.get("write") else "test") for op in test_ops]
+    reads = search_reads(codes) + [op for op in tests if not op.get("write")]
     for read in reads:
         read.setdefault("result", read["word"])
     if edit:
         edit(reads)
     search_count = 2 * len(codes)
-    cycles = [None, None] + reads[:search_count] + [None] + reads[search_count:]
+    search_writes = [{"kind": "search_write", "write": True, "address": 15, "word": 0xFF},
+                     {"kind": "search_write", "write": True, "address": 0, "word": 0x00}]
+    cycles = search_writes + reads[:search_count] + [None] + tests
     done_cycle = 2 + search_count
+
+    def is_read(op):
+        return op is not None and not op.get("write")
 
     clock = [(0.0, 0.0)]
     for cycle in range(len(cycles) + 2):
@@ -72,41 +96,46 @@ def bench(test_words=CHECKERBOARD, codes=None, held=None, q_delays=None, current
         ramp(clock, rise(cycle) + PERIOD / 2, VDD, 0.0)
     signals = {"v(clk)": clock}
 
-    # flags, word and code change on the falling edge that launches a cycle
+    # flags, pins, word and code change on the falling edge that launches a cycle
     def launched(value_of):
         points = [(0.0, value_of(None, 0))]
-        for cycle, read in enumerate(cycles + [None]):
-            value = value_of(read, cycle)
+        for cycle, op in enumerate(cycles + [None]):
+            value = value_of(op, cycle)
             if value != points[-1][1]:
                 ramp(points, rise(cycle) - PERIOD / 2 + 0.5e-9, points[-1][1], value)
         return points
 
-    signals["v(read)"] = launched(lambda read, cycle: VDD if read else 0.0)
-    signals["v(test_read)"] = launched(lambda read, cycle: VDD if read and read["kind"] == "test" else 0.0)
-    signals["v(done)"] = launched(lambda read, cycle: VDD if cycle >= done_cycle else 0.0)
-    last_word = {"word": 0}
+    signals["v(read)"] = launched(lambda op, cycle: VDD if is_read(op) else 0.0)
+    signals["v(test_read)"] = launched(lambda op, cycle: VDD if op and op["kind"] == "test" else 0.0)
+    signals["v(done)"] = launched(lambda op, cycle: VDD if cycle >= done_cycle else 0.0)
+    signals["v(ce)"] = launched(lambda op, cycle: VDD if op else 0.0)
+    signals["v(we)"] = launched(lambda op, cycle: VDD if op and op.get("write") else 0.0)
+    held_value = {}
 
-    def word_bit(bit):
-        def value(read, cycle):
-            if read:
-                last_word["word"] = read["word"]
-            return VDD if last_word["word"] >> bit & 1 else 0.0
+    def held_bit(key, bit, read_only):
+        def value(op, cycle):
+            if op and (is_read(op) or not read_only):
+                held_value[key] = op[key]
+            return VDD if held_value[key] >> bit & 1 else 0.0
         return value
 
     for bit in range(8):
-        last_word["word"] = 0
-        signals[f"v(word{bit})"] = launched(word_bit(bit))
+        held_value["word"] = 0
+        signals[f"v(word{bit})"] = launched(held_bit("word", bit, True))
+    for bit in range(5):
+        held_value["address"] = 0
+        signals[f"v(a{bit})"] = launched(held_bit("address", bit, False))
     for bit in range(3):
         signals[f"v(trim{bit})"] = launched(
-            lambda read, cycle, bit=bit: VDD if (read["code"] if read and read["kind"] == "search"
-                                                 else held if cycle >= done_cycle else 0) >> bit & 1 else 0.0)
+            lambda op, cycle, bit=bit: VDD if (op["code"] if op and op["kind"] == "search"
+                                               else held if cycle >= done_cycle else 0) >> bit & 1 else 0.0)
 
     # Q starts at 0x00 and moves on reads only
     for bit in range(8):
         points = [(0.0, 0.0)]
         level = 0
         for cycle, read in enumerate(cycles):
-            if not read or bit in read.get("skip_q", ()):
+            if not is_read(read) or bit in read.get("skip_q", ()):
                 continue
             start = rise(cycle)
             target = read["result"] >> bit & 1
@@ -123,26 +152,41 @@ def bench(test_words=CHECKERBOARD, codes=None, held=None, q_delays=None, current
                 level = target
         signals[f"v(q{bit})"] = points
 
-    # SAE at 0.5 ns after CLK; the low side falls linearly from 0.2 ns, so it
-    # has dropped split_drop at SAE and twice that at 0.8 ns
+    # SAE at 0.5 ns after CLK; the low side of a pair falls linearly from
+    # 0.2 ns, so it has dropped its drop at SAE and twice that at 0.8 ns. The
+    # replica bitline falls to VDD/2 by 0.6 ns.
     sae = [(0.0, 0.0)]
     sides = {f"v({side}{bit})": [(0.0, VDD)] for bit in range(8) for side in ("sbl", "sblb")}
+    sides.update({f"v({side}{column})": [(0.0, VDD)] for column in range(16) for side in ("bl", "blb")})
+    replica = [(0.0, VDD)]
+
+    def fall(node, start, drop):
+        sides[node] += [(start + 0.2e-9, VDD), (start + 0.8e-9, VDD - 2 * drop),
+                        (start + 10.0e-9, VDD - 2 * drop), (start + 10.5e-9, VDD)]
+
     for cycle, read in enumerate(cycles):
-        if not read:
+        if not is_read(read):
             continue
         start = rise(cycle)
         if not read.get("no_sae"):
-            ramp(sae, start + 0.5e-9, 0.0, VDD)
+            ramp(sae, start + read.get("sae_at", 0.5e-9), 0.0, VDD)
             ramp(sae, start + 10e-9, VDD, 0.0)
+        replica += [(start + 0.2e-9, VDD), (start + 0.6e-9, VDD / 2), (start + 10.0e-9, VDD / 2),
+                    (start + 10.5e-9, VDD)]
+        select = read["address"] >> 4 & 1
         for bit in range(8):
             one = read["word"] >> bit & 1
-            if bit in read.get("flip", ()):
-                one = 1 - one
-            low = sides[f"v(sblb{bit})" if one else f"v(sbl{bit})"]
-            drop = 2 * drops.get(bit, split_drop)
-            low += [(start + 0.2e-9, VDD), (start + 0.8e-9, VDD - drop),
-                    (start + 10.0e-9, VDD - drop), (start + 10.5e-9, VDD)]
+            sense_one = 1 - one if bit in read.get("flip", ()) else one
+            fall(f"v(sblb{bit})" if sense_one else f"v(sbl{bit})", start,
+                 read.get("sense_drop", drops.get(bit, split_drop)))
+            column = 2 * bit + select
+            bitline_one = 1 - one if bit in read.get("flip_bitline", ()) else one
+            fall(f"v(blb{column})" if bitline_one else f"v(bl{column})", start,
+                 read.get("bitline_drop", bitline_drops.get(bit, bitline_drop)))
+            other = 2 * bit + 1 - select
+            fall(f"v(bl{other})" if one else f"v(blb{other})", start, other_drop)
     signals["v(sae)"] = sae
+    signals["v(rbl)"] = replica
     signals.update(sides)
 
     late = rise(len(cycles)) - 5e-9
@@ -164,22 +208,25 @@ def first_test_rise(codes=1):
 
 
 def evaluate(points, when):
-    points = sorted(points)
-    if when <= points[0][0]:
+    """Linear interpolation of sorted points, holding the end values outside them."""
+    times = [t for t, _ in points]
+    index = bisect.bisect_left(times, when)
+    if index == 0:
         return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= when <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
-    return points[-1][1]
+    if index == len(points):
+        return points[-1][1]
+    (t0, v0), (t1, v1) = points[index - 1], points[index]
+    return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
 
 
 def write(path, signals):
     times = sorted({t for points in signals.values() for t, _ in points})
     times.append(times[-1] + 5e-9)
+    names = whole_post.COLUMNS[1:]
+    columns = [[evaluate(sorted(signals[name]), when) for when in times] for name in names]
     lines = [" ".join(whole_post.COLUMNS)]
-    for when in times:
-        row = [when] + [evaluate(signals[name], when) for name in whole_post.COLUMNS[1:]]
-        lines.append(" ".join(f"{value:.9e}" for value in row))
+    for row, when in enumerate(times):
+        lines.append(" ".join(f"{value:.9e}" for value in [when] + [column[row] for column in columns]))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -214,19 +261,22 @@ def test_full_run_passes(tmp_path):
     assert found["first_pass_code"] == [0]
     assert found["code"] == [1]
     assert found["access_ns"] == [pytest.approx(0.8, abs=1e-3)] * 16
-    assert found["split_mv"] == [pytest.approx(120.0, abs=0.5)] * 128
-    assert len(found["read_energy_pj"]) == 16
+    assert found["split_mv"] == [pytest.approx(120.0, abs=0.5)] * 256
+    # the last read has no read after it
+    assert len(found["read_energy_pj"]) == 15
+    assert found["energy_reads"] == [15]
+    assert "write_energy_pj" not in found
 
 
 def test_known_answer(tmp_path):
     delays = [0.8e-9] * 4 + [1.2e-9] * 4
-    found, _ = measured(tmp_path, test_words=[0xFF], q_delays=delays)
-    assert found["access_ns"] == [pytest.approx(1.2, abs=1e-3)]
-    assert found["split_mv"] == [pytest.approx(120.0, abs=0.5)] * 8
+    found, _ = measured(tmp_path, test_words=[0xFF, 0x00], q_delays=delays)
+    assert found["access_ns"] == [pytest.approx(1.2, abs=1e-3)] * 2
+    assert found["split_mv"] == [pytest.approx(120.0, abs=0.5)] * 32
     # 100 uA over one 20 ns cycle at 1.8 V
     assert found["read_energy_pj"] == [pytest.approx(3.6, abs=0.01)]
-    assert found["swing_mv"] == [pytest.approx(240.0, abs=0.5)]
-    assert found["test_reads"] == [1]
+    assert found["swing_mv"] == [pytest.approx(240.0, abs=0.5)] * 2
+    assert found["test_reads"] == [2]
     assert found["pass"] == [0]
 
 
@@ -260,7 +310,8 @@ def test_wrong_sign_split_fails(tmp_path):
     def edit(reads):
         reads[6]["flip"] = (3,)
     found, errors = measured(tmp_path, edit=edit)
-    assert found["split_mv"][4 * 8 + 3] == pytest.approx(-120.0, abs=0.5)
+    assert found["split_mv"][4 * 16 + 3] == pytest.approx(-120.0, abs=0.5)
+    assert found["split_mv"][4 * 16 + 8 + 3] == pytest.approx(120.0, abs=0.5)
     assert min(found["split_mv"]) == pytest.approx(-120.0, abs=0.5)
     assert found["pass"] == [0]
     assert "test read 5" in errors and "bit 3" in errors and "wrong way" in errors
@@ -273,7 +324,7 @@ def test_repeated_word_passes_without_access(tmp_path):
     assert found["pass"] == [1], errors
     assert found["test_reads"] == [16]
     assert len(found["access_ns"]) == 15
-    assert len(found["split_mv"]) == 128
+    assert len(found["split_mv"]) == 256
 
 
 def test_access_on_changing_bits_only(tmp_path):
@@ -428,14 +479,14 @@ def test_read_past_the_record_fails(tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_energy_sign(tmp_path, sign):
-    found, _ = measured(tmp_path, test_words=[0xFF, 0x00], current=sign * 100e-6)
+    found, _ = measured(tmp_path, test_words=[0xFF, 0x00, 0xFF], current=sign * 100e-6)
     assert found["read_energy_pj"] == [pytest.approx(3.6, abs=0.01)] * 2
 
 
 def test_energy_subtracts_return_current(tmp_path):
     # 150 uA back for 5 ns in the first read: (2.0 - 0.75) pC at 1.8 V
     pulse = (first_test_rise() + 2e-9, 5e-9, -150e-6)
-    found, _ = measured(tmp_path, test_words=[0xFF, 0x00], current_pulses=[pulse])
+    found, _ = measured(tmp_path, test_words=[0xFF, 0x00, 0xFF], current_pulses=[pulse])
     assert found["read_energy_pj"] == [pytest.approx(2.25, abs=0.01), pytest.approx(3.6, abs=0.01)]
 
 
@@ -460,6 +511,12 @@ def garble(path, edit):
     return path
 
 
+def replace_field(header, line, name, text):
+    fields = line.split()
+    fields[header.split().index(name)] = text
+    return " ".join(fields)
+
+
 def drop_column(lines, name):
     index = lines[0].split().index(name)
     return [" ".join(field for number, field in enumerate(line.split()) if number != index) for line in lines]
@@ -473,15 +530,25 @@ def drop_column(lines, name):
     lambda lines: lines[:5] + [lines[5].rsplit(" ", 1)[0]] + lines[6:],
     lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "nan")] + lines[6:],
     lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "1.2.3")] + lines[6:],
+    lambda lines: drop_column(lines, "v(bl7)"),
+    lambda lines: drop_column(lines, "v(blb15)"),
+    lambda lines: drop_column(lines, "v(rbl)"),
+    lambda lines: drop_column(lines, "v(a4)"),
+    lambda lines: drop_column(lines, "v(we)"),
+    lambda lines: [lines[0].replace("v(bl3)", "v(bl03)")] + lines[1:],
+    lambda lines: lines[:5] + [replace_field(lines[0], lines[5], "v(blb12)", "0.9x")] + lines[6:],
+    lambda lines: lines[:5] + [replace_field(lines[0], lines[5], "v(ce)", "-")] + lines[6:],
     lambda lines: lines[:2],
     lambda lines: [],
 ], ids=["garbled header", "short header", "no word3", "no read", "truncated row", "nan", "not a number",
-        "one row", "empty"])
+        "no bl7", "no blb15", "no rbl", "no a4", "no we", "garbled bitline name", "garbled bitline value",
+        "garbled ce value", "one row", "empty"])
 def test_bad_table_exits_nonzero(tmp_path, edit):
     path = garble(write(tmp_path / "whole.dat", bench(test_words=[0xFF])), edit)
     result = run(path)
     assert result.returncode != 0
     assert result.stderr
+    assert not result.stdout
 
 
 def test_vdd_must_be_set(tmp_path):
@@ -526,3 +593,217 @@ def test_sense_over_vdd_takes_the_highest(tmp_path, first, second):
 def test_dip_below_ground_is_not_over_vdd(tmp_path):
     result = run(write(tmp_path / "whole.dat", bumped("v(sbl3)", -2 * VDD)))
     assert figures(result)["sense_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
+
+
+# bitline split, read column and zero/one means
+
+def read_op(address, word, **options):
+    return dict(address=address, word=word, **options)
+
+
+@pytest.mark.parametrize("late_read", [0, 1])
+def test_split_at_sense_and_bitline_at_sae(tmp_path, late_read):
+    # SAE 0.15 ns late on one read: both drops are then 1.5 times as deep
+    def edit(reads):
+        reads[2 + late_read]["sae_at"] = 0.65e-9
+    found, errors = measured(tmp_path, test_words=[0xFF, 0x00], split_drop=0.09, bitline_drop=0.2, edit=edit)
+    early = [pytest.approx(90.0, abs=0.5)] * 8 + [pytest.approx(200.0, abs=0.5)] * 8
+    late = [pytest.approx(135.0, abs=0.5)] * 8 + [pytest.approx(300.0, abs=0.5)] * 8
+    assert found["split_mv"] == (late + early if late_read == 0 else early + late)
+    assert found["sense_split_min_mv"] == [pytest.approx(90.0, abs=0.5)]
+    assert found["sense_split_max_mv"] == [pytest.approx(135.0, abs=0.5)]
+    assert found["bitline_split_min_mv"] == [pytest.approx(200.0, abs=0.5)]
+    assert found["bitline_split_max_mv"] == [pytest.approx(300.0, abs=0.5)]
+    assert "wrong way" not in errors
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_read_column_follows_a4(tmp_path, select):
+    # the other column of each slice splits 50 mV the wrong way, so a swapped column fails
+    ops = [read_op(select << 4 | 3, 0xFF, bitline_drop=0.2), read_op((1 - select) << 4 | 3, 0x00, bitline_drop=0.15)]
+    found, errors = measured(tmp_path, test_ops=ops)
+    assert found["split_mv"][8:16] == [pytest.approx(200.0, abs=0.5)] * 8
+    assert found["split_mv"][24:32] == [pytest.approx(150.0, abs=0.5)] * 8
+    assert "wrong way" not in errors
+    for bit in range(8):
+        chosen, other = 2 * bit + select, 2 * bit + 1 - select
+        assert found[f"bitline_one_mean_c{chosen}_mv"] == [pytest.approx(200.0, abs=0.5)]
+        assert found[f"bitline_zero_mean_c{other}_mv"] == [pytest.approx(150.0, abs=0.5)]
+        assert f"bitline_zero_mean_c{chosen}_mv" not in found
+        assert f"bitline_one_mean_c{other}_mv" not in found
+
+
+def test_wrong_sign_at_the_bitlines_fails(tmp_path):
+    # test read 5 reads row 2 with A4 high, so bit 3 is on column 7
+    def edit(reads):
+        reads[6]["flip_bitline"] = (3,)
+    found, errors = measured(tmp_path, edit=edit)
+    assert found["split_mv"][4 * 16 + 3] == pytest.approx(120.0, abs=0.5)
+    assert found["split_mv"][4 * 16 + 8 + 3] == pytest.approx(-120.0, abs=0.5)
+    assert found["bitline_split_min_mv"] == [pytest.approx(-120.0, abs=0.5)]
+    assert found["sense_split_min_mv"] == [pytest.approx(120.0, abs=0.5)]
+    assert found["pass"] == [0]
+    assert "test read 5" in errors and "bit 3" in errors and "column 7" in errors and "wrong way" in errors
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_zero_one_means_and_gaps(tmp_path, swap):
+    # With swap 0 the sense gap is largest on the odd columns (120 against
+    # 90) and the bitline gap on the even ones (300 against 220); swap
+    # exchanges the columns.
+    odd, even = (1 ^ swap) << 4, swap << 4
+    ops = [read_op(odd | 0, 0xFF, sense_drop=0.14, bitline_drop=0.30),
+           read_op(even | 0, 0x00, sense_drop=0.12, bitline_drop=0.22),
+           read_op(odd | 1, 0x00, sense_drop=0.08, bitline_drop=0.25),
+           read_op(even | 1, 0xFF, sense_drop=0.13, bitline_drop=0.30),
+           read_op(odd | 2, 0xFF, sense_drop=0.10, bitline_drop=0.26),
+           read_op(odd | 3, 0x00, sense_drop=0.10, bitline_drop=0.27)]
+    found, _ = measured(tmp_path, test_ops=ops)
+    for bit in range(8):
+        first, second = 2 * bit + 1 - swap, 2 * bit + swap
+        assert found[f"split_one_mean_c{first}_mv"] == [pytest.approx(120.0, abs=0.5)]
+        assert found[f"split_zero_mean_c{first}_mv"] == [pytest.approx(90.0, abs=0.5)]
+        assert found[f"bitline_one_mean_c{first}_mv"] == [pytest.approx(280.0, abs=0.5)]
+        assert found[f"bitline_zero_mean_c{first}_mv"] == [pytest.approx(260.0, abs=0.5)]
+        assert found[f"split_one_mean_c{second}_mv"] == [pytest.approx(130.0, abs=0.5)]
+        assert found[f"split_zero_mean_c{second}_mv"] == [pytest.approx(120.0, abs=0.5)]
+        assert found[f"bitline_one_mean_c{second}_mv"] == [pytest.approx(300.0, abs=0.5)]
+        assert found[f"bitline_zero_mean_c{second}_mv"] == [pytest.approx(220.0, abs=0.5)]
+    assert found["split_gap_mv"] == [pytest.approx(30.0, abs=0.5)]
+    assert found["bitline_split_gap_mv"] == [pytest.approx(80.0, abs=0.5)]
+
+
+def test_gap_leaves_out_one_sided_columns(tmp_path):
+    # the even columns read only ones, 200 mV, which a zero mean of 0 would turn into the largest gap
+    ops = [read_op(0, 0xFF, sense_drop=0.2, bitline_drop=0.2),
+           read_op(16, 0x00, sense_drop=0.14, bitline_drop=0.25),
+           read_op(17, 0xFF, sense_drop=0.10, bitline_drop=0.20)]
+    found, errors = measured(tmp_path, test_ops=ops)
+    assert found["split_one_mean_c0_mv"] == [pytest.approx(200.0, abs=0.5)]
+    assert "split_zero_mean_c0_mv" not in found
+    assert found["split_gap_mv"] == [pytest.approx(40.0, abs=0.5)]
+    assert found["bitline_split_gap_mv"] == [pytest.approx(50.0, abs=0.5)]
+    assert "has no value" not in errors
+
+
+def test_gap_without_a_two_sided_column_fails(tmp_path):
+    found, errors = measured(tmp_path, test_words=[0xFF])
+    assert "split_gap_mv" not in found and "bitline_split_gap_mv" not in found
+    assert "split_gap_mv has no value" in errors and "bitline_split_gap_mv has no value" in errors
+    assert found["pass"] == [0]
+
+
+# energy qualification
+
+def test_energy_qualification(tmp_path):
+    ops = [read_op(16, 0xFF),                        # judged
+           read_op(0, 0x00),                         # a write follows
+           {"write": True, "address": 3, "word": 0xAA},  # a write follows
+           {"write": True, "address": 4, "word": 0x55},  # a read follows: write energy
+           read_op(17, 0xFF),                        # judged
+           read_op(17, 0x00),                        # same address as the read before
+           read_op(1, 0x0F),                         # four Q bits hold
+           read_op(2, 0xF0),                         # judged
+           read_op(18, 0x0F)]                        # nothing follows
+    # 10 uA more for 5 ns in the k-th test cycle, 0.09 pJ for each k
+    pulses = [(first_test_rise() + cycle * PERIOD + 2e-9, 5e-9, (cycle + 1) * 10e-6) for cycle in range(len(ops))]
+    found, _ = measured(tmp_path, test_ops=ops, current_pulses=pulses)
+    assert found["read_energy_pj"] == [pytest.approx(value, abs=0.005) for value in (3.69, 4.05, 4.32)]
+    assert found["energy_reads"] == [3]
+    assert found["write_energy_pj"] == [pytest.approx(3.96, abs=0.005)]
+
+
+def test_read_before_a_write_is_not_judged(tmp_path):
+    ops = [read_op(16, 0xFF), {"write": True, "address": 16, "word": 0x00}, read_op(16, 0x00)]
+    found, errors = measured(tmp_path, test_ops=ops)
+    assert found["energy_reads"] == [0]
+    assert "read_energy_pj" not in found
+    assert found["write_energy_pj"] == [pytest.approx(3.6, abs=0.005)]
+    assert "read_energy_pj has no value" in errors
+
+
+def test_no_judged_read_fails(tmp_path):
+    found, errors = measured(tmp_path, test_words=[0xFF])
+    assert found["energy_reads"] == [0]
+    assert "read_energy_pj" not in found
+    assert found["pass"] == [0]
+    assert "read_energy_pj has no value" in errors
+
+
+@pytest.mark.parametrize("pin, level", [("v(we)", VDD), ("v(ce)", 0.0)])
+def test_read_flag_against_pins(tmp_path, pin, level):
+    signals = bench()
+    signals[pin] = [(0.0, level)]
+    result = run(write(tmp_path / "whole.dat", signals))
+    assert figures(result)["pass"] == [0]
+    assert "the read flag is 1, but CE and WE on the pins give 0" in result.stderr
+
+
+# rails from the first clock edge on
+
+def bumps(signals, node, heights, base=VDD):
+    """Pulses of node from base to base + height, 3 ns after the rise of cycles 0, 1 and so on (None for none)."""
+    for cycle, height in enumerate(heights):
+        if height is None:
+            continue
+        when = rise(cycle) + 3e-9
+        signals[node] = sorted(signals[node] + [(when, base), (when + 1e-9, base + height),
+                                                (when + 2e-9, base)])
+    return signals
+
+
+def test_rails_of_a_plain_run(tmp_path):
+    found, _ = measured(tmp_path, bitline_drop=0.15)
+    expected = {"bitline_over_vdd_mv": 0.0, "sense_over_vdd_mv": 0.0, "rbl_over_vdd_mv": 0.0,
+                "bitline_low_mv": 1500.0, "sense_low_mv": 1560.0, "rbl_low_mv": 900.0,
+                "clk_high_mv": 0.0, "clk_low_mv": 0.0}
+    for name, value in expected.items():
+        assert found[name] == [pytest.approx(value, abs=0.1)], name
+
+
+RAIL_NODES = {"bitline": ("v(bl2)", "v(blb13)"), "sense": ("v(sbl1)", "v(sblb6)"), "rbl": ("v(rbl)", "v(rbl)")}
+
+
+@pytest.mark.parametrize("group", sorted(RAIL_NODES))
+@pytest.mark.parametrize("first, second", [(0.08, 0.03), (0.03, 0.08)])
+def test_over_vdd_takes_the_highest(tmp_path, group, first, second):
+    one, other = RAIL_NODES[group]
+    signals = bumps(bench(), one, [first])
+    signals = bumps(signals, other, [None, second])
+    result = run(write(tmp_path / "whole.dat", signals))
+    found = figures(result)
+    assert found[f"{group}_over_vdd_mv"] == [pytest.approx(80.0, abs=0.1)]
+
+
+@pytest.mark.parametrize("group", sorted(RAIL_NODES))
+@pytest.mark.parametrize("first, second", [(-0.07, -0.03), (-0.03, -0.07)])
+def test_low_takes_the_lowest(tmp_path, group, first, second):
+    one, other = RAIL_NODES[group]
+    signals = bumps(bench(), one, [first - VDD])
+    signals = bumps(signals, other, [None, second - VDD])
+    result = run(write(tmp_path / "whole.dat", signals))
+    found = figures(result)
+    assert found[f"{group}_low_mv"] == [pytest.approx(-70.0, abs=0.1)]
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.02), (0.02, 0.06)])
+def test_clock_overshoot_and_undershoot(tmp_path, first, second):
+    # above VDD in the high phase, below ground 10 ns later in the low phase
+    signals = bumps(bench(), "v(clk)", [first, second])
+    for cycle, depth in enumerate([second * 2 / 3, first * 2 / 3]):
+        when = rise(cycle) + 13e-9
+        signals["v(clk)"] = sorted(signals["v(clk)"] + [(when, 0.0), (when + 1e-9, -depth), (when + 2e-9, 0.0)])
+    found = figures(run(write(tmp_path / "whole.dat", signals)))
+    assert found["clk_high_mv"] == [pytest.approx(60.0, abs=0.1)]
+    assert found["clk_low_mv"] == [pytest.approx(-40.0, abs=0.1)]
+    assert found["pass"] == [1]
+
+
+def test_rails_before_the_first_clock_edge_are_left_out(tmp_path):
+    signals = bench()
+    for node, level in (("v(bl5)", VDD + 0.3), ("v(rbl)", -0.5), ("v(sblb2)", VDD + 0.3)):
+        signals[node] = sorted(signals[node] + [(2e-9, VDD), (3e-9, level), (4e-9, VDD)])
+    found = figures(run(write(tmp_path / "whole.dat", signals)))
+    assert found["bitline_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
+    assert found["sense_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
+    assert found["rbl_low_mv"] == [pytest.approx(900.0, abs=0.1)]

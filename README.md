@@ -33,12 +33,19 @@ so the internal clock never gets a runt pulse. A[3:0] selects the row, and
 A4 selects one column of each pair, so bit b uses columns 2b and 2b+1.
 
 On a read, precharge turns off and the replica wordline rises ahead of the
-selected row wordline. Nine replica cells pull the replica bitline down.
-When it crosses the detector threshold, RDONE sets the SAE latch, the read
-mux turns off, the eight StrongARM sense amplifiers fire and the wordlines
-fall. Each output latch holds Q until the next read. On a write the
-cross-coupled write driver drives the selected column while CLK is high,
-SAE stays low and Q keeps the last read. A cycle with CE low does nothing.
+selected row wordline. WLEN opens the upper predecode lines, so the row
+wordline rises through its upper line and row NAND2. Nine replica cells
+pull the replica bitline down. When it crosses the detector threshold,
+RDONE sets the SAE latch, drops the replica wordline in one gate and clamps
+the replica bitline, and closes the lower predecode lines, so the row
+wordline falls soon after SAE rises. That cut waits for ARMED, a copy of
+the wordline's own rise, so it can never act before the wordline is up. The
+read mux turns off as SAE rises, the eight StrongARM sense amplifiers fire,
+and each output latch holds Q until the next read. Two small pfets on PRE_B
+hold the sense inputs at VDD through precharge, so a write, which turns the
+read mux off in precharge, leaves them at VDD. On a write the cross-coupled
+write driver drives the selected column while CLK is high, SAE stays low
+and Q keeps the last read. A cycle with CE low does nothing.
 
 | Port | Direction | Function |
 |---|---|---|
