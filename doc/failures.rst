@@ -216,6 +216,23 @@ same bench at sf). The cross nfets' mismatch counts more than the review's
 estimate, because at 1 um they are only 0.15 um2. The input halves stay at
 1.4 um and the cross nfets are 2.5 um; the tail is 1 um.
 
+Sense inputs behind their bitlines (open)
+-----------------------------------------
+The specification's split is the bitlines', and the sense amplifier decides
+on its own inputs, which follow the bitlines through the 1.5 um read pass
+pfets. With the read selects turned off from sael, one gate before SAE, the
+whole bench with the extracted slice gave the read column's bitlines 126.6
+to 143.5 mV at SAE but the sense inputs only 44.7 (ff) to 64.3 mV (ss), and
+the search, which decides on the sense inputs, held codes 3 and 4. The
+replica bench puts the sense inputs at about two thirds of the bitline
+split when both are taken at SAE (145.1 against 77.4 mV at ff, code 3),
+because the bitline falls up to 4 mV/ps while the sense node follows it
+through the pass device's resistance. A wider pass device or a lighter
+sense node would close the gap but raise the kick at turn-off (next note),
+so the two must be sized together. The read selects now turn off from
+sae1, in the stage that raises SAE, which at least takes away the gate of
+early isolation; this commit's CI run is the first whole run of it.
+
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
@@ -241,6 +258,22 @@ Four recorded attempts:
    decoder and wordlines 0.37, input latches 0.05 pJ. The whole bench at
    tt gives 5.32 pJ on average over its 16 test reads and 5.95 pJ at most
    (`signoff sim -j 1 signoff/issar.toml whole --corner tt`).
+
+5. This cut, first try, extracted slice: 4.23 pJ (same bench): control
+   1.25, slices 1.82, decoder and wordlines 0.66, replica 0.44, input
+   latches 0.05 pJ. The wordline is cut from RDONE through the lower
+   predecode lines, WLEN drives four predecode gates instead of sixteen row
+   gates through a third-size copy driver, the replica wordline stops in
+   one gate, the StrongARM had a 1 um tail and cross pair, and the read
+   mux stayed on. That circuit failed the search (read mux left on, above)
+   and the offset limit (sense amplifier slimmed too far, above).
+6. This cut, second try: 4.74 pJ (same bench): control 1.55, slices 1.96,
+   decoder and wordlines 0.73, replica 0.45, input latches 0.05 pJ, with
+   the cross pair at 2.5 um, the input halves at 1.4 um and the read mux
+   turned off at SAE again. The whole bench at tt gives 4.51 to 4.90 pJ on
+   the 13 test reads that a read follows, with the address and every Q
+   changing (read energy is no longer judged on the read before a write,
+   which paid for the write's data set-up).
 
 Cause: the control lines run across all eight slices and switch every
 cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's

@@ -245,11 +245,16 @@ from four decks that include only the blocks they need:
 
 It then runs rtl/trim_search.sv on the model in Icarus at the corner's
 supply, reads the macro on transistors at the held code, and prints
-model.access_error_pct against the locked 15 % (row model_agreement) and
-the model's split at its held code (project row model_split, 80 to 250
-mV); project row model_read_function fails the bench's macro reads on any
-wrong bit, so the agreement is never taken against a bad read. `make model-params` writes the fitted parameters into model/params
-and the figures into doc/model_bench.csv:
+model.access_error_pct against the locked 15 % (row model_agreement);
+project row model_read_function fails the bench's macro reads on any wrong
+bit, so the agreement is never taken against a bad read. The fit and the
+search alone form a second command bench, model_fit (`python3
+benches/model_bench.py fit`, about 1 minute of CPU a corner), which prints
+the model's split at its held code for project row model_split (80 to 250
+mV). The planted fault that unwires six replica cells fails model_split,
+so it reruns only model_fit at each corner and not the macro deck.
+`make model-params` writes the fitted parameters into model/params and the
+figures into doc/model_bench.csv:
 
 | Corner | held code (model) | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) |
 |---|---|---|---|---|---|---|
@@ -306,20 +311,44 @@ search's registers run on its falling edge, as in the whole bench.
 The bitslice is drawn by layout/bitslice.tcl, a Magic script that places
 the kit's generated devices and wires them; `make layout` writes
 build/layout/bitslice.gds in about 3 s. The slice is 12.0 um wide and
-90.2 um tall (1082 um2). Its four bitlines run in metal2 over the 16 rows
+90.5 um tall (1085 um2). Its four bitlines run in metal2 over the 16 rows
 at a 2.7 um pitch, each carrying its 16 access devices, and a VSS line runs
 between the two columns and along the left edge, so that no bitline has a
 neighbour of another column or slice. The cores stay schematic and connect
-at the CQ and CQB ports. Below the array sit the write pass devices, a band
-of metal3 lines, the precharge and read pass pfets, the write driver, the
-margin logic and the sense amplifier. Device sizes sit in a table at the
-top of the script.
+at the CQ and CQB ports. From the bottom up the slice holds the write
+driver, the margin logic, the output latch and Q driver, the StrongARM,
+then the sense lines over a VDD and a VSS rail, the read pass and
+sense-input precharge pfets, the read selects and PRE_B, the bitline
+precharge, a band of metal3 lines, the write pass devices and the array.
+The StrongARM sits right under the read pass devices, so the sense route
+from a pass device to its amplifier input is about 3.5 um (about 22 um
+before). WBL and WBLB climb to the write pass devices in metal4 lanes at
+the slice's edges. Q is labelled on the Q driver's metal2. Device sizes sit
+in a table at the top of the script.
 
 The StrongARM is mirror-symmetric about the slice's axis. Its input pair is
-placed as the four halves of spice/sense_amp.spice in ABBA order. The
-margin block is mirror-symmetric too, with its two couplers one each side
-of the input quad. A coupler has its source and drain on one net, and LVS
-keeps it as a device on both sides.
+placed as the four halves of spice/sense_amp.spice in ABBA order, with the
+tail halves at the ends of the row, every input pad facing up and every
+tail and drain wire going down, so each input faces one tail stripe and one
+drain of its own side at the same distance. The sense-input precharge pfets
+sit either side of the axis. A VDD metal3 line above the SBL line and a VSS
+line below the SBLB line keep the select lines and the amplifier's bars
+from facing either sense line. The margin block is mirror-symmetric too,
+with its two couplers one each side of the input quad. A coupler has its
+source and drain on one net, and LVS keeps it as a device on both sides.
+
+Coupling of each control net to SBL and to SBLB in the extraction
+(`signoff extract signoff/bitslice.toml bitslice`, summed capacitors), before
+and after the redraw:
+
+| Net | before, SBL / SBLB (fF) | after, SBL / SBLB (fF) |
+|---|---|---|
+| RSEL1_B | 0.706 / 0.425 | 0.059 / 0.059 |
+| RSEL0_B | 0.296 / 0.170 | 0.061 / 0.053 |
+| SAE | 0.668 / 0.551 | 0.065 / 0.054 |
+| StrongARM tail | 0.424 / 0.305 | 0.179 / 0.176 |
+| own-side drain (DA, DB) | 0.125 / 0.327 | 0.151 / 0.150 |
+| wire total | 7.97 / 7.98 | 5.69 / 5.40 |
 
 `signoff run signoff/bitslice.toml` signs the slice off: the kit's KLayout
 deck and Magic's full rules, LVS, capacitance extraction, the locked row
