@@ -49,9 +49,12 @@ gives 52 to 68 mV over the corners (bitslice configuration, slice.margin_mv).
 
 Wordline driver
 ---------------
-The row driver is a NAND3 and one inverter. The NAND's WLEN pfet is 2 um,
-the other two 1 um, so the wordline falls soon after WLEN; the inverter's
-size was swept against access and read energy.
+The row driver is a NAND2 of an upper and a lower predecode line and one
+inverter. WLEN gates the four upper lines, and the wordline cut gates the
+four lower ones, so the NAND's lower-line pfet is 3 um and its upper-line
+pfet 2 um. The inverter's size was swept against access and read energy,
+below, on the former row NAND3 with WLEN on each row; the sweep has not
+been rerun on the predecoded gating.
 
 `make sweep-driver` (scripts/sweep_driver.py) scales the inverter's nfet
 and pfet together by 0.5, 0.75, 1 and 1.5 around DRIVER = (3.5, 8.0) um,

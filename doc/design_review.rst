@@ -7,7 +7,8 @@ below was shown with a concrete failing example and the plan was corrected.
 The last column names the test or run that covers the case, with what it
 gave where it has run. "Still open" marks a cover that needs a run or a
 part not built yet, which stands on the pending list. R11 to R17 come from
-the review of the first cut and were fixed in the second.
+the review of the first cut and were fixed in the second, and R18 to R24
+from the review of the landed circuit with its drawn slice.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +194,92 @@ the review of the first cut and were fixed in the second.
        at 25 C, stalled at 85 C with the extracted slice (design failures,
        whole bench run time at 85 C).
      - The whole bench's CPU time at every corner, in the README.
+   * - R18
+     - Read energy 5.95 pJ on the highest read and 5.32 pJ mean at tt
+       against 4 pJ. The low bitline of every column fell to 0.38 to 0.58 V
+       on every read because the wordline stayed up 262 ps after SAE, the
+       replica bitline swung to ground and below, WLEN drove sixteen row
+       gates through a full-size copy of the SAE driver, and the highest
+       read paid for the next write's data set-up.
+     - Serious
+     - Wordline cut from RDONE through the lower predecode lines, armed by
+       a copy of the wordline's own rise; WLEN into the four upper predecode
+       gates with a third-size copy driver; replica wordline stopped by
+       RDONE in one gate and the replica bitline clamped in the access
+       phase; StrongARM tail halved and cross pair at 2.5 um (1 um failed
+       the offset); read energy judged on reads that a read follows, with a
+       write's energy printed beside it.
+     - read_energy on the whole bench at tt with the extracted slice, the
+       split-supply energy bench (make energy) and sa_offset at every
+       corner (8.7 to 9.1 mV). Still open: read energy misses at 4.53 to
+       4.92 pJ (design failures, read energy over its limit).
+   * - R19
+     - The split was judged at the sense inputs, which lag the bitlines
+       and were frozen one gate before SAE: 275 to 299 mV on the bitlines
+       against 115 to 150 mV at the sense inputs at tt.
+     - Serious
+     - whole.split_mv holds both the read column's BL minus BLB and SBL
+       minus SBLB at SAE for every bit of every test read, so
+       bitline_split judges both; the sense route is about 3.5 um instead of
+       22 um; the read selects turn off from sae1, in the stage that raises
+       SAE; the column_mux comment now states the pass device's real width.
+     - bitline_split on the whole bench at every corner and the replica
+       bench's two splits per code. Still open: the sense inputs carry
+       about two thirds of the bitline split through the 1.5 um pass
+       devices (design failures, sense inputs behind their bitlines).
+   * - R20
+     - The sense inputs floated 128.5 to 151.8 mV above VDD through writes,
+       and the mux's turn-off kicked them and the high bitline 106 to 125 mV
+       above VDD during reads.
+     - Serious
+     - Two 0.42 um pfets on PRE_B hold SBL and SBLB at VDD through
+       precharge, and precharge waits for SAE to fall, because the
+       amplifiers' reset lifted inputs that were already being precharged
+       (122 to 146 mV).
+     - Project rows on the whole bench's highest bitline, sense input and
+       replica bitline above VDD and lowest below ground, from the first
+       clock edge on, at every corner; node_over_vdd on the replica bench.
+       Still open: the read-time kick (design failures, sense inputs above
+       VDD). The write driver's release was not reordered: the whole bench
+       shows no bitline under -100 mV.
+   * - R21
+     - Zeros read 16 mV weaker than ones, from unequal couplings of
+       RSEL0_B, RSEL1_B, SAE, the tail and the own-side drains to SBL and
+       SBLB.
+     - Serious
+     - The slice is redrawn with the amplifier under the read pass devices,
+       VDD and VSS metal3 shields over the sense lines and the control
+       routing mirrored; every control net now couples to SBL and SBLB
+       within 0.013 fF (README, layout).
+     - The whole bench's mean split of zero reads and of one reads for
+       each column, at the sense inputs and at the bitlines, at every
+       corner (split_gap_mv, bitline_split_gap_mv).
+   * - R22
+     - A fresh clone's make whole gave no figure, because nothing built the
+       layout.
+     - Serious
+     - build/layout/bitslice.gds is a file target, and every target that
+       simulates the macro or the slice depends on it.
+     - make whole in a fresh clone with an empty HOME, as the README gives
+       it.
+   * - R23
+     - The Monte Carlo compared the trim with a fixed SAE that failed 15 of
+       1,000 ss parts.
+     - Minor
+     - make model-mc sizes a fixed inverter chain and an untrimmed replica
+       at one code so that all 5,000 parts read with 80 mV on the weakest
+       bit, and reports the read time the trim saves and the parts at each
+       code.
+     - The Monte Carlo's table in the datasheet.
+   * - R24
+     - The whole bench's pins overshot the rails.
+     - Minor
+     - The bench's bridge edges are 100 ps, and it prints CLK's highest and
+       lowest.
+     - whole.clk_high_mv and clk_low_mv at every corner. Still open: CLK
+       still reaches 79 to 176 mV above VDD and 32 to 205 mV below ground,
+       so the 10 ps edges were not the cause (pending, whole bench pin
+       edges).
    * - D1
      - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a
        row predecoder wired to the wrong address pair passes every whole

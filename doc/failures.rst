@@ -117,9 +117,18 @@ this. Recorded attempts on the replica bench: the first cut's
 replica bitline reached 2.7 to 2.96 V at ff (R12); the short access device,
 the read mux off at SAE and a replica load of real row bitlines brought the
 highest node to 89 to 101 mV over VDD (100.8 mV at tt); the WLEN fix left
-it at 90.5 to 100.9 mV. Still to try: a clamp that holds the sense inputs at VDD
-whenever the read mux is off, smaller read pass pfets or a slower RSEL_B
-edge, and a precharge release that does not couple into the bitlines. The row node_over_vdd stands on the pending list.
+it at 90.5 to 100.9 mV. In this cut two 0.42 um pfets on PRE_B hold the sense inputs through
+precharge, so writes and idle cycles no longer lift them, and precharge
+waits for SAE to fall, because the amplifiers' reset lifted inputs that
+were already being precharged to 122 to 146 mV above VDD. The replica
+bench's highest node is now 84.1 to 92.3 mV above VDD, so node_over_vdd
+is met at every corner. The whole bench still sees the turn-off kick of
+the read pass pfets at SAE: the high bitline 95.3 to 119.5 mV and the
+sense inputs 95.3 to 114.0 mV above VDD (CI run of commit 97ac7ba). A
+0.84 um pass device halves the kick but doubles the sense inputs' lag
+behind the bitlines (scratch replica runs), and a slower RSEL_B edge lets
+margin reads pass at code 0. whole_bitline_over_vdd and
+whole_sense_over_vdd stand on the pending list.
 
 Whole bench that never ended
 ----------------------------
@@ -230,8 +239,15 @@ because the bitline falls up to 4 mV/ps while the sense node follows it
 through the pass device's resistance. A wider pass device or a lighter
 sense node would close the gap but raise the kick at turn-off (next note),
 so the two must be sized together. The read selects now turn off from
-sae1, in the stage that raises SAE, which at least takes away the gate of
-early isolation; this commit's CI run is the first whole run of it.
+sae1, in the stage that raises SAE. That made it worse: the latch still
+sees its inputs, and the bitlines still developing, for a few tens of ps
+after SAE crosses VDD/2, so the search's margin reads pass at a margin
+split of -16 to -27 mV (replica bench) and the search holds a code one
+step lower. The CI run of commit 97ac7ba gives the sense inputs 33.5 (ff)
+to 69.3 mV (sf) at the lowest and the bitlines 89.7 to 142.0 mV. What is
+left to try: isolate the sense inputs a fixed interval before SAE, so the
+margin read is honest, and close the RC lag with a wider pass device and
+a compensating dummy against its turn-off kick.
 
 Read energy over its limit (open)
 ---------------------------------
@@ -267,10 +283,12 @@ Four recorded attempts:
    one gate, the StrongARM had a 1 um tail and cross pair, and the read
    mux stayed on. That circuit failed the search (read mux left on, above)
    and the offset limit (sense amplifier slimmed too far, above).
-6. This cut, second try: 4.74 pJ (same bench): control 1.55, slices 1.96,
+6. This cut, second try: 4.77 pJ (same bench): control 1.57, slices 1.96,
    decoder and wordlines 0.73, replica 0.45, input latches 0.05 pJ, with
    the cross pair at 2.5 um, the input halves at 1.4 um and the read mux
-   turned off at SAE again. The whole bench at tt gives 4.51 to 4.90 pJ on
+   turned off at SAE again. The decoder's share doubled: the upper and
+   lower predecode lines, the cut's ARMED copy and the cut now switch on
+   every read, which costs more than WLEN into sixteen row gates did. The whole bench at tt gives 4.51 to 4.90 pJ on
    the 13 test reads that a read follows, with the address and every Q
    changing (read energy is no longer judged on the read before a write,
    which paid for the write's data set-up).

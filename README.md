@@ -67,6 +67,10 @@ input group at ss and ff, from the group's last pin at VDD/2 to CLK at
 VDD/2, on the macro with the extracted slice and trim code 5. A negative
 set-up means the input may still change after CLK rises, because A, D and
 WE are caught only when precharge turns off, a few gates after the clock.
+The table is from the circuit before the wordline cut and the new read
+selects, and has not been rerun on this one (signoff/pending, setup_time);
+precharge now also waits for SAE to fall, so A, D and WE are caught a
+little later than these figures assume.
 
 | Input | Change tested | ss | ff |
 |---|---|---|---|
@@ -81,13 +85,18 @@ The runs took 2,737 s (ss) and 2,597 s (ff) of CPU.
 
 The replica wordline is driven from the internal clock, and the row
 wordline's enable WLEN goes through a gate-for-gate copy of the fire path
-(detector, SAE latch, SAE driver) behind eight minimum inverters. The
-replica bitline carries nine cells, the seven dummy drains of its column
-and a wire equal to the extracted bitline's. TRIM0, TRIM1 and TRIM2 add one,
-two and four row-bitline loads to it (MIM capacitors grounded at their
-bottom plate by an nfet when the bit is set, tied to the replica bitline
-when it is clear), so every code adds the same split, about 60 to 70 mV at
-the sense inputs.
+(detector, SAE latch, SAE driver, the last three at a third of the width
+for WLEN's lighter load) behind two minimum inverters; the row wordline's
+own path through the upper predecode line and the row NAND2 is two gates
+longer than the replica's. The replica bitline carries nine cells, the
+seven dummy drains of its column and a wire equal to the extracted
+bitline's. TRIM0, TRIM1 and TRIM2 add one, two and four loads of about two
+thirds of a row bitline to it (MIM capacitors grounded at their bottom
+plate by an nfet when the bit is set, tied to the replica bitline when it
+is clear), so every code adds about the same split, 35 to 50 mV at the
+sense inputs. The detector is skewed to trip near 1.1 V at 1.8 V, and RDONE
+drops the replica wordline in one gate and clamps the replica bitline to
+VSS for the rest of the access.
 
 The trim search runs once after reset at the part's supply and
 temperature. It writes 0xFF to row 15 and 0x00 to row 0 of column 0, then
@@ -99,45 +108,46 @@ which both reads match plus one (saturating at 7) and raises done. If no
 code passes it holds 7 and raises fail. The code is then held on TRIM, and
 MARGIN stays low, for normal use.
 
-Code 0 fails at every corner, by 40 to 53 mV at the sense inputs, because
-the WLEN delay chain makes the row wordline rise after the replica's code-0 trip. The
-replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`, the
-replica column with schematic slice parts on each side) prints each code's
-plain split, signed by the data, at SAE:
+The replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`,
+the replica column with schematic slice parts on each side) prints each
+code's plain split at SAE, signed by the data, at the sense inputs and at
+the bitline ports, and the split of the search's margin reads (figures from
+the CI run of this commit, schematic parts):
 
-| Corner | split at the sense inputs, codes 0 to 7 (mV) | split at the bitline ports (mV) | lead minus fire, code 0 (ps) | code 0 with the margin (mV) | first passing code | replica bitline above VDD (mV) |
-|---|---|---|---|---|---|---|
-| tt | -2, 1, 29, 78, 143, 206, 272, 329 | -5, 18, 80, 154, 240, 320, 404, 485 | 86 | -46.6 | 3 | 79.2 |
-| ss | -1, 1, 39, 105, 182, 250, 313, 364 | -4, 19, 106, 212, 330, 438, 540, 626 | 118 | -39.9 | 3 | 73.8 |
-| ff | -3, 0, 17, 50, 97, 145, 200, 252 | -5, 13, 58, 114, 183, 247, 317, 383 | 70 | -52.7 | 3 | 75.5 |
-| sf | -1, 15, 55, 106, 166, 221, 277, 324 | 13, 77, 178, 288, 410, 522, 633, 731 | 59 | -42.5 | 2 | 75.4 |
-| fs | -1, -2, 18, 58, 113, 164, 218, 267 | -4, 4, 47, 101, 164, 221, 280, 336 | 135 | -41.3 | 3 | 77.8 |
+| Corner | split at the sense inputs, codes 0 to 7 (mV) | split at the bitline ports (mV) | lead minus fire, code 0 (ps) | sense split with the margin (mV) | first code whose reads pass | replica bitline above VDD (mV) | highest node above VDD (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 24, 60, 99, 146, 184, 222, 261 | 24, 68, 122, 171, 216, 241, 266, 301 | 61 | -42, -21, 14, 54, 101, 139, 176, 215 | 1 | 70.8 | 89.8 |
+| ss | -2, 12, 48, 92, 143, 184, 230, 284 | 4, 48, 111, 171, 214, 232, 267, 332 | 96 | -41, -27, 9, 53, 104, 145, 190, 244 | 2 | 68.2 | 87.9 |
+| ff | 7, 24, 50, 77, 113, 143, 175, 202 | 34, 67, 107, 145, 187, 215, 240, 260 | 49 | -44, -27, -2, 26, 62, 92, 123, 150 | 1 | 69.4 | 92.3 |
+| sf | 1, 16, 44, 76, 116, 150, 184, 219 | 21, 65, 119, 170, 222, 254, 274, 300 | 62 | -41, -26, 2, 34, 73, 107, 142, 176 | 2 | 68.3 | 84.1 |
+| fs | 4, 24, 56, 90, 130, 157, 190, 222 | 20, 56, 98, 136, 166, 184, 210, 243 | 93 | -36, -16, 16, 51, 90, 118, 150, 182 | 1 | 70.4 | 88.6 |
 
-The first passing code here is the first whose split with the margin is
-positive; at ff that is 0.1 mV at code 3 and at ss -0.4 mV at code 2, so
-the whole bench, whose sense amplifiers decide it, can land a code either
-side. The trim rows at tt: span of the mid code 101.9 % down and 67.8 % up
-(limits 30 % each), monotonic. The highest probed node of the bench, over
-every code with and without the margin, is 90.5 to 100.9 mV above VDD
-(100.4 mV at tt and 100.9 mV at ff, misses against 100 mV; design
-failures, sense inputs above VDD).
+Code 0 fails its margin reads at every corner, by 36 to 44 mV at the sense
+inputs. But code 1 already reads both words right with the margin split at
+-16 to -27 mV: the read mux turns off in the same stage that raises SAE, and
+the latch still sees its inputs, and the bitlines still developing, for a
+few tens of ps after SAE crosses VDD/2. The search therefore passes a code
+about one step early, and the held code leaves the sense inputs at about
+the margin plus one step (design failures, sense inputs behind their
+bitlines). The trim rows at tt: span of the mid code 71.8 % down and
+49.9 % up (limits 30 % each), monotonic. The highest probed node is 84.1 to
+92.3 mV above VDD, so node_over_vdd is met at every corner.
 
-The whole bench's search map, with the extracted slice in all eight bits:
+The whole bench's search map, with the extracted slice in all eight bits
+(CI run of commit 97ac7ba):
 
-| Corner | codes 0 to 7 in the search (F fails, P passes) | first passing code | held code | lowest and highest split over the 16 test reads (mV) |
-|---|---|---|---|---|
-| tt | F, F, F, F, P | 4 | 5 | 114.3 to 150.0 |
-| ss | F, F, F, F, P | 4 | 5 | 144.9 to 176.0 |
-| ff | F, F, F, F, P | 4 | 5 | 81.8 to 114.0 |
-| sf | F, F, F, F, P | 4 | 5 | 121.2 to 158.0 |
-| fs | F, F, F, F, P | 4 | 5 | 87.3 to 112.5 |
+| Corner | codes tried (F fails, P passes) | first passing code | held code | sense inputs, lowest and highest split over the 16 test reads (mV) | bitlines (mV) |
+|---|---|---|---|---|---|
+| tt | F, F, P | 2 | 3 | 57.6 to 69.4 | 124.9 to 142.0 |
+| ss | F, F, F, P | 3 | 4 | 63.7 to 80.0 | 89.7 to 126.0 |
+| ff | F, P | 1 | 2 | 33.5 to 44.8 | 106.4 to 116.5 |
+| sf | F, F, F, F, P | 4 | 5 | 69.3 to 83.3 | 105.4 to 141.5 |
+| fs | F, F, P | 2 | 3 | 50.8 to 58.6 | 94.0 to 107.8 |
 
-Code 0 fails at every corner and the search steps; it holds code 5, the
-first passing code 4 plus one, everywhere. The test reads of 0x00 split 16 to 17 mV less
-on average than those of 0xFF at every corner (at tt, 114 to 128 mV against
-130 to 150 mV); the extracted bitline and sense-node capacitances are
-within 0.4 fF of each other on the two sides, and the cause is not found
-yet.
+Code 0 fails at every corner and the search steps, but it stops one code
+earlier than the sense inputs' own split with the margin would allow, as
+the replica bench shows, and the held split at the sense inputs stays
+under 80 mV everywhere.
 
 ## Results
 
@@ -149,63 +159,89 @@ run writes its decks, logs and spec/table.md under build/ (the folder that
 | Row (limit) | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
 | function, whole.pass (1) | 1 | 1 | 1 | 1 | 1 | W, extracted slice |
-| read_access, slowest read (4.5 ns; 3.0 at tt) | 1.591 ns | 2.434 ns | 1.194 ns | 2.025 ns | 2.038 ns | W, extracted slice |
-| bitline_split, lowest (80 to 250 mV) | 114.3 mV | 144.9 mV | 81.8 mV | 121.2 mV | 87.3 mV | W, extracted slice |
-| bitline_split, highest | 150.0 mV | 176.0 mV | 114.0 mV | 158.0 mV | 112.5 mV | W, extracted slice |
-| read_energy at tt, highest read (4 pJ) | 5.95 pJ (mean 5.32) | | | | | W, extracted slice |
-| sense_offset_sigma, 30 seeds (15 mV) | 6.47 mV | 7.02 mV | 6.35 mV | 7.16 mV | 6.46 mV | S, schematic |
+| read_access, slowest read (4.5 ns; 3.0 at tt) | 1.607 ns | 2.468 ns | 1.204 ns | 2.060 ns | 2.088 ns | W, extracted slice |
+| bitline_split at the sense inputs, lowest and highest (80 to 250 mV) | 57.6, 69.4 mV | 63.7, 80.0 mV | 33.5, 44.8 mV | 69.3, 83.3 mV | 50.8, 58.6 mV | W, extracted slice (missed) |
+| bitline_split at the read column's bitlines, lowest and highest (80 to 250 mV) | 124.9, 142.0 mV | 89.7, 126.0 mV | 106.4, 116.5 mV | 105.4, 141.5 mV | 94.0, 107.8 mV | W, extracted slice |
+| search: first passing code, held code | 2, 3 | 3, 4 | 1, 2 | 4, 5 | 2, 3 | W, extracted slice |
+| largest gap of zero and one means in a column, sense inputs and bitlines (no row; aim 3 mV) | 6.3, 4.0 mV | 5.1, 7.1 mV | 7.7, 5.5 mV | 5.2, 5.0 mV | 4.5, 2.7 mV | W, extracted slice |
+| read_energy at tt, reads that a read follows (4 pJ) | 4.53 to 4.92 pJ (mean 4.77, missed) | | | | | W, extracted slice |
+| write energy, a write that a read follows (no row) | 3.79, 4.11 pJ | | | | | W, extracted slice |
+| whole_bitline_over_vdd (100 mV) | 114.1 mV | 105.7 mV | 119.5 mV | 95.3 mV | 111.9 mV | W, extracted slice (missed) |
+| whole_sense_over_vdd (100 mV) | 105.8 mV | 103.4 mV | 114.0 mV | 95.3 mV | 101.6 mV | W, extracted slice (missed) |
+| whole_rbl_over_vdd (100 mV) | 62.9 mV | 59.8 mV | 63.5 mV | 54.9 mV | 61.9 mV | W, extracted slice |
+| whole_bitline_below_ground, lowest bitline (-100 mV) | -65.0 mV | -80.6 mV | -32.1 mV | -74.9 mV | -43.2 mV | W, extracted slice |
+| whole_sense_below_ground, lowest sense input (-100 mV) | 1221 mV | 1131 mV | 1344 mV | 1081 mV | 1152 mV | W, extracted slice |
+| whole_rbl_below_ground, lowest replica bitline (-100 mV) | -68.6 mV | -81.6 mV | -78.9 mV | -66.0 mV | -68.9 mV | W, extracted slice |
+| CLK pin, highest above VDD and lowest (no row) | 113.4, -96.9 mV | 175.8, -205.3 mV | 78.7, -31.9 mV | 141.9, -203.5 mV | 120.7, -61.0 mV | W, extracted slice |
+| sense_offset_sigma, 30 seeds (15 mV) | 8.69 mV | 8.95 mV | 8.94 mV | 9.05 mV | 8.87 mV | S, schematic |
 | read_snm (150 mV) | 406.5 mV | 379.7 mV | 376.7 mV | 331.3 mV | 403.7 mV | N, schematic |
-| trim_span_minus and plus, at tt (30 % each) | 101.9 %, 67.8 % | | | | | R, schematic parts |
+| trim_span_minus and plus, at tt (30 % each) | 71.8 %, 49.9 % | | | | | R, schematic parts |
 | trim_monotonic at tt, trim_code0_fails (1) | 1, 1 | 1 | 1 | 1 | 1 | R, schematic parts |
-| replica_bitline_over_vdd (100 mV) | 79.2 mV | 73.8 mV | 75.5 mV | 75.4 mV | 77.8 mV | R, schematic parts |
-| node_over_vdd (100 mV) | 100.4 mV (missed) | 90.7 mV | 100.9 mV (missed) | 92.9 mV | 90.5 mV | R, schematic parts |
-| highest sense input above VDD, whole run (no row; node_over_vdd's limit of 100 mV) | 146.8 mV | 128.5 mV | 151.8 mV | 135.9 mV | 128.5 mV | W, extracted slice, post-processed again |
+| replica_bitline_over_vdd (100 mV) | 70.8 mV | 68.2 mV | 69.4 mV | 68.3 mV | 70.4 mV | R, schematic parts |
+| node_over_vdd (100 mV) | 89.8 mV | 87.9 mV | 92.3 mV | 84.1 mV | 88.6 mV | R, schematic parts |
 | decoder_one_hot at tt (0) | 0 | | | | | D, schematic |
-| standby_leakage at ff, stretch (2 uA) | | | 3.60 uA (missed) | | | L, extracted slice |
+| standby_leakage at ff, stretch (2 uA) | | | 3.59 uA (missed) | | | L, extracted slice |
 | slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
-| model_agreement, model.access_error_pct (15 %) | 5.06 % | 4.90 % | 4.39 % | 4.29 % | 5.85 % | M, model against extracted slice |
+| model_agreement, model.access_error_pct (15 %) | 4.74 % | 4.03 % | 4.39 % | 4.14 % | 5.18 % | M, model against extracted slice |
 | model_read_function, wrong bits in the model bench's macro reads (0) | 0 | 0 | 0 | 0 | 0 | M, extracted slice |
-| model_split, model.split_mv (80 to 250 mV) | 113.2 mV | 136.7 mV | 116.5 mV | 111.8 mV | 95.9 mV | M, model |
+| model_split, model_fit.split_mv (80 to 250 mV) | 91.6 mV | 83.4 mV | 98.8 mV | 91.7 mV | 63.5 mV (missed) | F, model |
 | logic_bench, logic_reset, logic_routed (0 each) | 0, 0, 0 | | | | | G, logic |
 | logic_setup_slack, logic_hold_slack (0 ns) | 2.243 ns, 0.244 ns | | | | | G, logic, worst of slow and fast |
 
-read_energy misses at tt (design failures, read energy over its limit).
-The sense inputs float up to 151.8 mV above VDD through write cycles, which
-the replica bench that judges node_over_vdd does not see; the figure comes
-from benches/whole_post.py run again on the W runs' tables after it learnt
-to print it (design failures, sense inputs above VDD).
-The whole bench's split is at the sense inputs as SAE crosses VDD/2, signed
-by the expected bit, over all eight bits of the 16 test reads; access is
-from CLK at VDD/2 to the last changing Q at VDD/2. The crossings of the
-specification's ranges are in doc/design_notes.rst.
+Every figure of W, R, D, L, M, F and G is from the CI run of commit
+97ac7ba in a fresh clone (below, run time), and S from `signoff sim
+signoff/issar.toml sa_offset --samples 30` on the same circuit. The
+whole bench's split is taken as SAE crosses VDD/2, signed by the expected
+bit, for all eight bits of the 16 test reads, both at the read column's
+bitlines (column 2b + A4) and at the sense inputs; bitline_split needs
+both inside 80 to 250 mV. The sense inputs carry only 0.3 to 0.7 of the
+bitline split, and the search holds a code whose sense split is about the
+margin plus one step, so the row misses at every corner (design failures,
+sense inputs behind their bitlines). Access is from CLK at VDD/2 to the
+last changing Q at VDD/2. Read energy is judged on the 13 test reads whose
+next operation is a read, with the address and every Q changing; the read
+before a write no longer pays for that write's data set-up. The node rows
+run from the first rising clock edge, over the search as well as the test.
+The high bitline and the sense inputs are kicked above VDD by the read
+pass pfets' turn-off at SAE (design failures, sense inputs above VDD);
+through writes and idle cycles the sense inputs now stay at VDD. The zero
+and one means of each column differ by 2.7 to 7.7 mV, against the aim of
+3 mV; the slice's couplings to SBL and SBLB now match within 0.013 fF
+(layout), so most of what is left is the bitlines' own development.
+Every missed row, and every row and part not built or rerun yet, stands on
+signoff/pending with its reason; doc/failures.rst gives the cause of each
+miss.
 
 Runs: W is `signoff sim signoff/issar.toml whole --corner C`, R `replica`,
-S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, M `model`
-(collected by make model-params), G `logic_bench`, `logic_reset` and
-`logic_flow`, E `signoff sim benches/offline.toml energy --corner tt` (make
-energy) and B `signoff run signoff/bitslice.toml`. Every missed row, and every row and
-part not built yet, stands on signoff/pending with its reason;
-doc/failures.rst gives the cause of each miss.
+S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, M `model`,
+F `model_fit`, G `logic_bench`, `logic_reset` and `logic_flow`, E
+`signoff sim benches/offline.toml energy --corner tt` (make energy) and B
+`signoff run signoff/bitslice.toml`.
 
 Read energy by block group at tt, from the split-supply energy bench (E,
 two writes then reads of rows 0 and 5 at code 5, averaged over the three
 reads that toggle every Q):
 
-| Block group | second cut, schematic (pJ) | extracted slice, before the WLEN fix (pJ) | extracted slice (pJ) |
+| Block group | before this cut, extracted slice (pJ) | this cut, first try (pJ) | this cut (pJ) |
 |---|---|---|---|
-| timing control | 1.85 | 2.30 | 1.80 |
-| slices (precharge, mux, write driver, sense amplifier, Q driver, margin) | 1.89 | 2.70 | 2.50 |
-| replica column | 0.43 | 0.44 | 0.44 |
-| row decoder and wordlines | 0.37 | 0.61 | 0.37 |
+| timing control | 1.80 | 1.25 | 1.57 |
+| slices (precharge, mux, write driver, sense amplifier, Q driver, margin) | 2.50 | 1.82 | 1.96 |
+| replica column | 0.44 | 0.44 | 0.45 |
+| row decoder and wordlines | 0.37 | 0.66 | 0.73 |
 | input latches | 0.05 | 0.05 | 0.05 |
 | cell array | 0.00 | 0.00 | 0.00 |
-| total | 4.59 | 6.10 | 5.16 |
+| total | 5.16 | 4.23 | 4.77 |
 
-Access on the same reads is 1.61 ns (extracted slice). The first two
-columns are earlier runs of the same bench, recorded in design failures
-(read energy over its limit); the last is this cut (`make energy`, 264 s of
-CPU). The whole bench's own figure at tt is 5.32 pJ on average over its 16
-test reads and 5.95 pJ at most, against the limit of 4 pJ.
+Every column is the same bench with the extracted slice (`make energy`,
+about 520 s of CPU now). Access on the same reads is 1.65 ns. The first try
+of this cut left the read mux on and had a 1 um cross pair; it failed the
+search and the offset (design failures, read mux left on, sense amplifier
+slimmed too far). The decoder now switches an upper and a lower predecode
+line, the cut's ARMED copy and the cut itself on every read, which costs
+0.36 pJ more than WLEN into sixteen row gates did, and control is 0.23 pJ
+lighter for the smaller WLEN driver, less the sense-input precharge on
+PRE_B and the read selects that switch from sae1. The whole bench's own
+figure at tt is in the results above.
 
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
@@ -365,9 +401,14 @@ gone.
 | Figure (extracted slice, B) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | slice.failures (limit 0) | 0 | 0 | 0 | 0 | 0 |
-| smallest bitline split at SAE, slice.split_mv (mV) | 703 | 461 | 922 | 646 | 375 |
-| BL0 capacitance, slice.bitline_ff (fF) | 16.3 | 16.8 | 15.9 | 15.6 | 17.3 |
-| search margin, slice.margin_mv (mV) | 60.7 | 54.6 | 67.5 | 59.1 | 52.1 |
+| smallest bitline split at SAE, slice.split_mv (mV) | 686 | 432 | 906 | 602 | 366 |
+| BL0 capacitance, slice.bitline_ff (fF) | 16.3 | 16.8 | 15.8 | 15.6 | 17.2 |
+| search margin, slice.margin_mv (mV) | 41.7 | 37.4 | 46.9 | 40.8 | 35.5 |
+
+The search margin fell by about a third from the former slice's 52 to 68
+mV, because the kick lines no longer run beside the sense lines (0.08 fF
+of wire coupling against about 0.5 fF); the couplers now give about the 45
+mV that spice/margin.spice's comment expects.
 
 The extracted bitline is 15.6 to 17.3 fF, above the schematic estimate of
 12 to 16 fF at ss and fs. The replica's bitline wire in the top level is set
@@ -416,31 +457,27 @@ includes the macro's configuration and adds the crossing corners.
 
 The whole bench is the long run: the trim search, then eight words
 written and read as checkerboard and inverse at 50 MHz, on about 2,800
-transistors and 6,400 capacitors. With the extracted slice it took, in
-CPU (user plus sys, `/usr/bin/time -v signoff sim -j 1 signoff/issar.toml
-whole --corner C`, the five corners at once on the 8-core machine):
+transistors and 6,400 capacitors. With the extracted slice it took, in CPU
+(user plus sys, `/usr/bin/time -v signoff sim -j 1 signoff/issar.toml whole
+--corner C`, six macro runs at once on the 8-core machine, on the circuit
+one step before commit 97ac7ba, whose read selects still turned off from
+sael):
 
 | tt | ss | ff | sf | fs |
 |---|---|---|---|---|
-| 1,421 s | 1,523 s | 1,326 s | 1,525 s | 1,387 s |
+| 2,666 s | 3,119 s | 2,553 s | not measured (stopped) | 2,581 s |
 
-That misses the aim of 15 minutes a corner. About 140 s of each run is
-the kit's subcircuit and parameter expansion before the first time point.
-`/usr/bin/time -v .ci/run` in a fresh clone of commit 04d2e01 beside a copy
-of the shared documents, with an empty HOME, took 34 min 12 s of wall time
-on the 8-core machine and 190 minutes of CPU (11,274 s user, 100 s sys),
-against the 150 minutes that would let a 2-core machine finish inside CI's
-120. A second run, of commit 687a899, which changed only documents and how
-the model bench fills in its decks, took 40 min 32 s and 212 minutes (12,622
-s user, 101 s sys) with the same figures, so CPU time on this machine
-varies by about a tenth from run to run. The five whole corners take about 120 of them, the model bench about
-2 minutes a corner, paid twice because its planted fault reruns it at
-every corner, the replica bench about 3.5 minutes a corner, and the logic
-flow about 1.5 minutes. sa_offset's resolve time, which no row reads, now
-runs only in benches/sa_resolve.sp outside CI. Both misses stand on
-signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time of the
-whole bench) gives what was done to the deck, the four levers tried in
-this cut and why none was kept.
+That is about twice the 1,326 to 1,525 s of the circuit before this cut,
+and far over the aim of 15 minutes a corner. The tables hold 13,000 to
+13,700 accepted time points over 905 ns, against about 11,300 over 825 ns
+in a run of this cut's first try, so the step count grew by about a fifth
+and most of the rise is in the time per point; where it goes is not
+measured yet. CI's run time is given below (CI_RUN_TIME), and both misses
+stand on signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time
+of the whole bench) gives what was done to the deck before and the levers
+tried then. The planted fault on the replica cells now reruns only the
+model's fit and search (model_fit, about 1 minute of CPU a corner), not the
+macro read, which saves about 8 minutes of CI CPU.
 
 ## Repository
 

@@ -57,8 +57,8 @@ with a 50 % duty cycle; a shorter cycle has not been run.
 
 | Parameter | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| Read access, CLK to last Q at VDD/2, at the held code (ns) | 1.591 | 2.434 | 1.194 | 2.025 | 2.038 | W, extracted slice |
-| Read access, model at its held code (ns) | 1.517 | 2.341 | 1.159 | 1.952 | 1.920 | M, model |
+| Read access, CLK to last Q at VDD/2, at the held code (ns) | 1.607 | 2.468 | 1.204 | 2.060 | 2.088 | W, extracted slice |
+| Read access, model at its held code (ns) | 1.549 | 2.383 | 1.173 | 1.986 | 1.968 | M, model |
 | Set-up of CE to CLK rising (ns) | | 0.170 | 0.071 | | | S, extracted slice |
 | Set-up of WE (ns) | | -0.435 | -0.244 | | | S, extracted slice |
 | Set-up of A0 to A4 (ns) | | -0.542 | -0.305 | | | S, extracted slice |
@@ -66,7 +66,9 @@ with a 50 % duty cycle; a shorter cycle has not been run.
 | Hold of CE, WE, MARGIN, A, D | until CLK falls | | | | | interface rule, as the whole bench drives them; the shortest hold was not measured |
 | Cycle time | 20 ns tested | | | | | W |
 
-A negative set-up means the input may still change shortly after CLK
+The set-up figures are from the circuit before this cut's wordline cut
+and read selects and have not been rerun (signoff/pending, setup_time). A
+negative set-up means the input may still change shortly after CLK
 rises, because A, D and WE are caught only when precharge turns off, a few
 gates after the clock. The specification's limit on access is 4.5 ns at
 every corner, and its stretch goal 3.0 ns at tt.
@@ -75,30 +77,34 @@ every corner, and its stretch goal 3.0 ns at tt.
 
 | Parameter | tt | ss | ff | sf | fs | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Bitline split at SAE, lowest of 16 test reads (mV) | 114.3 | 144.9 | 81.8 | 121.2 | 87.3 | 80 to 250 | W, extracted slice |
-| Bitline split at SAE, highest (mV) | 150.0 | 176.0 | 114.0 | 158.0 | 112.5 | 80 to 250 | W, extracted slice |
-| Bitline split, model at its held code (mV) | 113.2 | 136.7 | 116.5 | 111.8 | 95.9 | 80 to 250 | M, model |
-| Bitline split, two transistor reads at the model's code (mV) | 125.2 | 133.3 | 139.0 | 115.3 | 106.3 | | M, extracted slice |
-| Read energy, one 8-bit read (pJ) | 5.95 highest, 5.32 mean | | | | | 4 (missed) | W, extracted slice |
-| Standby leakage of the macro (uA) | | | 3.60 | | | 2, stretch (missed) | L, extracted slice |
-| Sense amplifier offset sigma, 30 seeds (mV) | 6.47 | 7.02 | 6.35 | 7.16 | 6.46 | 15 | O, schematic |
+| Split at SAE, read column's bitlines, lowest of 16 test reads (mV) | 124.9 | 89.7 | 106.4 | 105.4 | 94.0 | 80 to 250 | W, extracted slice |
+| Split at SAE, read column's bitlines, highest (mV) | 142.0 | 126.0 | 116.5 | 141.5 | 107.8 | 80 to 250 | W, extracted slice |
+| Split at SAE, sense inputs, lowest (mV) | 57.6 | 63.7 | 33.5 | 69.3 | 50.8 | 80 to 250 (missed) | W, extracted slice |
+| Split at SAE, sense inputs, highest (mV) | 69.4 | 80.0 | 44.8 | 83.3 | 58.6 | 80 to 250 | W, extracted slice |
+| Bitline split, model at its held code (mV) | 91.6 | 83.4 | 98.8 | 91.7 | 63.5 | 80 to 250 | F, model |
+| Read energy, one 8-bit read that a read follows (pJ) | 4.53 to 4.92, mean 4.77 | | | | | 4 (missed) | W, extracted slice |
+| Write energy, a write that a read follows (pJ) | 3.79, 4.11 | | | | | | W, extracted slice |
+| Highest bitline above VDD, whole run (mV) | 114.1 | 105.7 | 119.5 | 95.3 | 111.9 | 100 (missed) | W, extracted slice |
+| Highest sense input above VDD, whole run (mV) | 105.8 | 103.4 | 114.0 | 95.3 | 101.6 | 100 (missed) | W, extracted slice |
+| Standby leakage of the macro (uA) | | | 3.59 | | | 2, stretch (missed) | L, extracted slice |
+| Sense amplifier offset sigma, 30 seeds (mV) | 8.69 | 8.95 | 8.94 | 9.05 | 8.87 | 15 | O, schematic |
 | Cell read static noise margin (mV) | 406.5 | 379.7 | 376.7 | 331.3 | 403.7 | 150 | N, schematic |
-| Search margin at the sense inputs (mV) | 60.7 | 54.6 | 67.5 | 59.1 | 52.1 | | B, extracted slice |
+| Search margin at the sense inputs (mV) | 41.7 | 37.4 | 46.9 | 40.8 | 35.5 | | B, extracted slice |
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high resistors and
 capacitors), ff (1.98 V, 85 C, low ones), sf (1.62 V, -40 C) and fs
-(1.62 V, 85 C). Read energy misses its limit of 4 pJ and standby leakage
-its stretch goal; both are recorded in doc/failures.rst. The sense inputs
-also float up to 152 mV above VDD through write cycles (161.5 mV at ff,
--40 C, 1.98 V), against 100 mV for any node, and the split at ff, -40 C,
-1.98 V is 76.4 mV, below 80 mV. These stand open on signoff/pending.
+(1.62 V, 85 C). The split at the sense inputs, read energy, the nodes'
+highest points above VDD and standby leakage miss their limits; each is
+recorded in doc/failures.rst and stands open on signoff/pending. The
+bitline and sense-input figures are from the CI run of commit 97ac7ba.
 
 Read energy by block at tt, from the split-supply energy bench (E):
 
 ![read energy by block](energy_by_block.png)
 
 Runs: W is `signoff sim signoff/issar.toml whole --corner C`, the whole
-macro with the trim search and the test; M is the model bench (`signoff sim
+macro with the trim search and the test; F is the model's fit and search
+(`signoff sim signoff/issar.toml model_fit --corner C`); M is the model bench (`signoff sim
 signoff/issar.toml model --corner C`, collected by `make model-params` in
 doc/model_bench.csv); S is `make setup-time`; L is the leakage bench; O is
 `signoff sim signoff/issar.toml sa_offset --samples 30`; N is the snm
@@ -144,27 +150,14 @@ read at the model's held code:
 ![split against code](split_vs_code.png)
 
 The guard code keeps the split between the margin plus one and plus two
-code steps, 36 to 58 mV a step on the model. A code found at one supply
-and temperature must still read at the others that the part will see. On
-transistors, code 5, the code that the search holds at tt, 1.80 V, 25 C,
-reads at the tt process's extremes as follows (`make trim-conditions`,
-two reads of the macro, 0xFF then 0x00, extracted slice):
-
-| Condition (tt process) | lowest split (mV) | mean split (mV) | slower read's access (ns) | wrong bits |
-|---|---|---|---|---|
-| 1.80 V, 25 C (where the code was found) | 110.3 | 125.2 | 1.632 | 0 |
-| 1.80 V, -40 C | 101.5 | 111.6 | 1.571 | 0 |
-| 1.80 V, 85 C | 127.4 | 148.8 | 1.679 | 0 |
-| 1.62 V, 25 C | 139.5 | 153.7 | 2.015 | 0 |
-| 1.98 V, 25 C | 114.1 | 122.4 | 1.390 | 0 |
-
-Every case stays inside 80 to 250 mV with no wrong bit. The model does
-less well here: its split at code 5 rises with the supply (105.6 mV at
-1.62 V, 121.6 mV at 1.98 V) where the transistors' falls, and its access
-at 1.62 V is 1.843 ns, 8.5 % short of the slower transistor read. Its thresholds are fitted between the corner's
-supply and 0.15 V below it, so curves far from that supply are rough.
-Other processes were not read at a code found elsewhere; at each of the
-five corners the search runs at that corner's own supply and temperature.
+code steps. A code found at one supply and temperature must still read at
+the others that the part will see. `make trim-conditions` reads the macro
+at the tt process's extremes (-40 and 85 C, 1.62 and 1.98 V) at the code
+that the search holds at tt; it last ran on the circuit before the wordline
+cut and the new replica stop, and has not run on this circuit, so no
+figure is given here (signoff/pending, trim_conditions). At each of the
+five corners the search itself runs at that corner's own supply and
+temperature in the whole bench.
 
 Read access against supply, from the model, with the code searched at
 each supply:
@@ -206,7 +199,7 @@ amplifiers a part.
 
 The bitslice is drawn (layout/bitslice.tcl) and signed off with DRC, LVS
 and capacitance extraction (`signoff run signoff/bitslice.toml`). It is
-12.0 um by 90.2 um (1,082 um2), with its four bitlines at full array
+12.0 um by 90.5 um (1,085 um2), with its four bitlines at full array
 length in metal2.
 
 ![bitslice layout](bitslice_layout.png)
