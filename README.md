@@ -55,7 +55,7 @@ and Q keeps the last read. A cycle with CE low does nothing.
 | A0 to A4 | in | A0 to A3 row, A4 column |
 | D0 to D7 | in | write data; on a margin read, the expected word |
 | TRIM0 to TRIM2 | in | replica code, static, 0 is the shortest delay |
-| MARGIN | in | 1 on the trim search's reads: each bit reads against about 50 mV |
+| MARGIN | in | 1 on the trim search's reads: each bit reads against about 35 to 47 mV |
 | Q0 to Q7 | out | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -102,7 +102,7 @@ The trim search runs once after reset at the part's supply and
 temperature. It writes 0xFF to row 15 and 0x00 to row 0 of column 0, then
 reads both at each code from 0 upward with MARGIN asserted and D carrying
 the expected word. In each slice the margin block then pushes the sense
-input that should stay high down by about 50 mV, so a read passes only if
+input that should stay high down by about 35 to 47 mV, so a read passes only if
 the bitline has developed more than that. The search keeps the first code at
 which both reads match plus one (saturating at 7) and raises done. If no
 code passes it holds 7 and raises fail. The code is then held on TRIM, and
@@ -294,25 +294,21 @@ figures into doc/model_bench.csv:
 
 | Corner | held code (model) | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) |
 |---|---|---|---|---|---|---|
-| tt | 5 | 1.517 | 1.598 | 5.06 % | 113.2 | 125.2 |
-| ss | 5 | 2.341 | 2.462 | 4.90 % | 136.7 | 133.3 |
-| ff | 6 | 1.159 | 1.212 | 4.39 % | 116.5 | 139.0 |
-| sf | 5 | 1.952 | 2.039 | 4.29 % | 111.8 | 115.3 |
-| fs | 5 | 1.920 | 2.040 | 5.85 % | 95.9 | 106.3 |
+| tt | 4 | 1.549 | 1.626 | 4.74 % | 91.6 | 73.9 |
+| ss | 4 | 2.383 | 2.483 | 4.03 % | 83.4 | 50.2 |
+| ff | 5 | 1.173 | 1.227 | 4.39 % | 98.8 | 77.4 |
+| sf | 5 | 1.986 | 2.071 | 4.14 % | 91.7 | 55.3 |
+| fs | 3 | 1.968 | 2.076 | 5.18 % | 63.5 | 40.1 |
 
 The transistor split is that of the two reads of the model bench's macro
-deck at the model's code, the mean over the 16 bit reads. On the model the
-search holds code 5 at four corners and 6 at ff, one above the whole
-bench's 5 there. The bench takes about 2 minutes of CPU a corner, most of
-it in the macro deck's netlist expansion.
-
-The model reads 4 to 6 % fast at every corner, so model_agreement is met
-with room, and near its aim of 5 %. One try at the rest: with the slice
-deck's SAE driven like the macro's (a buf_8 and seven slices' loads on 25
-ohm taps) and its read select turned off from SAE's first tap, access came
-within 4.0 to 5.0 % at tt, ff and fs, but the model's split rose 7 to 25 mV
-above the transistors' and its search held code 4 at tt, so the deck keeps
-both from kit buffers.
+deck at the model's code, the mean over the 16 bit reads at the sense
+inputs. The model reads 4.0 to 5.2 % fast, so model_agreement is met with
+room. Its split runs 17 to 36 mV above the transistors', because the
+model's search passes a code only when the split clears the margin, while
+the transistors' margin reads pass about one step early (Trim, above). At
+fs the model's own margin (35.3 mV) plus one step (26.8 mV) is under 80
+mV, so model_split misses there (signoff/pending). The fit bench takes
+about 1 minute of CPU a corner and the full bench about 3.
 
 `make model-mc` is the Monte Carlo of the search on the model, and `make
 plots` draws the datasheet's curves; both are described in
@@ -472,7 +468,12 @@ and far over the aim of 15 minutes a corner. The tables hold 13,000 to
 13,700 accepted time points over 905 ns, against about 11,300 over 825 ns
 in a run of this cut's first try, so the step count grew by about a fifth
 and most of the rise is in the time per point; where it goes is not
-measured yet. CI's run time is given below (CI_RUN_TIME), and both misses
+measured yet. `/usr/bin/time -v .ci/run` in a fresh clone of commit 97ac7ba beside a
+copy of the shared documents, with an empty HOME, took 1 h 11 min of wall
+time on the 8-core machine and 364 minutes of CPU (21,688 s user, 136 s
+sys), against the 150 minutes that would let a 2-core machine finish
+inside CI's 120; two other simulations of this work shared the machine for
+part of it. Both misses
 stand on signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time
 of the whole bench) gives what was done to the deck before and the levers
 tried then. The planted fault on the replica cells now reruns only the
