@@ -167,31 +167,39 @@ each supply:
 ## Monte Carlo of the search
 
 `make model-mc` runs the search on the model at 1,000 parts a corner with
-fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs). Each part draws its
-eight sense-amplifier offsets from the sigma of 30 seeds of the sa_offset
-bench, its replica current from the replica_mismatch bench's spread of the
-replica delay, and a read current for every cell of the array from the
-same bench's spread of one cell's current. After the search, every word is
-read plainly at the held code with fresh cell draws. The results are in
-doc/model_mc.csv.
+fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs), on the model
+parameters fitted to this circuit. Each part draws its eight
+sense-amplifier offsets from the sigma of 30 seeds of the sa_offset bench,
+its replica current from the replica_mismatch bench's spread of the replica
+delay, and a read current for every cell of the array from the same
+bench's spread of one cell's current. The results are in doc/model_mc.csv.
 
-| Corner | held code 5 / 6 / 7 | search fails | parts with a failing read | access mean, highest (ns) | fixed SAE: access (ns), failing parts |
-|---|---|---|---|---|---|
-| tt | 124 / 876 / 0 | 0 | 0 | 1.538, 1.548 | 1.485, 0 |
-| ss | 901 / 99 / 0 | 0 | 0 | 2.345, 2.383 | 2.275, 15 |
-| ff | 0 / 508 / 492 | 0 | 0 | 1.166, 1.178 | 1.135, 0 |
-| sf | 118 / 882 / 0 | 0 | 0 | 1.975, 1.989 | 1.915, 0 |
-| fs | 254 / 746 / 0 | 0 | 0 | 1.944, 1.961 | 1.877, 0 |
+The trimmed macro is compared with the two designs that the trim replaces,
+each sized so that all 5,000 parts read with at least 80 mV on their
+weakest bit (split at SAE times the weakest cell's current over nominal,
+less that bit's offset) at every corner: a fixed inverter chain, which
+fires SAE at one delay in units of the logic path (d_rwl + d_fire + d_wl)
+g(V), and an untrimmed replica, the same replica column at one code for
+every part. The chain comes out at 0.639 units, set by one fs part, and the
+replica at code 6, needed at ss, ff, sf and fs.
 
-No part of the 5,000 fails the search or a read at its held code. The
-fixed-SAE column is a conventional design without trim: SAE fires after a
-delay that develops 3 sigma of offset on a cell 3 sigma weak at ss, and
-that scales with the logic at the other corners. It reads 31 to 70 ps
-sooner on average than the trimmed macro, and 15 of the 1,000 ss parts then
-fail a read. On this model, then, the search buys yield at the slow corner
-rather than read time: its margin and guard code cost 31 to 70 ps more than
-a delay sized for 3 sigma, which is too short for 256 cells and eight sense
-amplifiers a part.
+| Corner | parts holding codes 0 to 7 | trimmed access, mean and highest (ns) | chain (ns) | untrimmed replica, mean and highest (ns) | trim saves against the chain, mean and least (ns) | against the replica (ns) | weakest bit, trimmed, chain, replica (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0/0/0/0/444/556/0/0 | 1.557, 1.570 | 1.573 | 1.579, 1.587 | 0.016, 0.003 | 0.022, 0.015 | 68.4, 108.3, 116.1 |
+| ss | 0/0/0/0/38/962/0/0 | 2.405, 2.419 | 2.406 | 2.432, 2.449 | 0.000, -0.013 | 0.027, 0.024 | 73.6, 85.1, 118.9 |
+| ff | 0/0/0/0/0/937/63/0 | 1.174, 1.185 | 1.192 | 1.183, 1.187 | 0.018, 0.008 | 0.009, 0.000 | 67.4, 113.8, 82.5 |
+| sf | 0/0/0/0/0/491/509/0 | 1.995, 2.009 | 2.014 | 2.004, 2.014 | 0.019, 0.005 | 0.009, 0.000 | 67.0, 102.3, 81.3 |
+| fs | 0/0/0/11/946/43/0/0 | 1.986, 2.007 | 2.007 | 2.025, 2.043 | 0.021, -0.000 | 0.039, 0.019 | 55.9, 80.0, 95.6 |
+
+No part fails the search, and no part holds the top code 7 (492 of 1,000
+did at ff before this cut). The trim saves 0 to 21 ps on average against
+the chain and 9 to 39 ps against the untrimmed replica, and at ss and fs
+the chain is as fast as the slowest trimmed part. The comparison is not at
+equal margin, though: the trimmed parts' own weakest bit is only 55.9 to
+73.6 mV, because the search holds the split at the margin plus one to two
+steps and the margin is now 35 to 46 mV, while both fixed designs are
+sized to 80 mV. On this model the trim, as it stands, buys little read time
+and gives less margin than a fixed design sized for the same yield.
 
 ![held code histogram](held_code_histogram.png)
 
