@@ -249,6 +249,18 @@ left to try: isolate the sense inputs a fixed interval before SAE, so the
 margin read is honest, and close the RC lag with a wider pass device and
 a compensating dummy against its turn-off kick.
 
+Replica bitline still swings to ground (open)
+---------------------------------------------
+The replica wordline now falls one gate after RDONE, but RDONE itself
+trips 70 to 110 ps after the replica bitline passes the detector, and the
+clamp that keeps code 0 above -100 mV then pulls the bitline to VSS. At the
+held code the replica bitline goes from VDD to about 60 mV below ground on
+every read (CI run of commit 97ac7ba, whole.dat at ff, test reads of row
+0), about 0.45 pJ of the replica's share at tt. The row bitlines, by
+contrast, now stop 0.22 to 0.25 V below VDD at ff, with WL0 falling 31 to
+32 ps after SAE. A stop that acts before the detector's full swing, and a
+clamp only at the short codes, are still to try.
+
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
