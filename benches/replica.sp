@@ -228,7 +228,7 @@ Xr1c15 vdd vdd wl1 r1q15 r1qb15 vdd 0 bitcell
 .ic v(r1q13)={vdd} v(r1qb13)=0 v(r1q14)={vdd} v(r1qb14)=0 v(r1q15)={vdd} v(r1qb15)=0
 .ic v(xsa7.l)={vdd} v(xsa7.lb)=0
 
-.save v(clk) v(wl0) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
+.save v(clk) v(wl0) v(wl1) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
 .control
 set xtrtol=7
 
@@ -246,7 +246,7 @@ while m < 2
     set mm = $&m
     set kk = $&k
     set file = replica_m{$mm}_code{$kk}.dat
-    wrdata $file v(clk) v(wl0) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
+    wrdata $file v(clk) v(wl0) v(wl1) v(xrep.rwl) v(rbl) v(sae7) v(bl) v(blb) v(sbl) v(sblb) v(q7)
     let k = k + 1
   end
   let m = m + 1

@@ -7,15 +7,16 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import BenchError, first_crossing, load, value_at  # noqa: E402
+from waveform import (BenchError, WORDLINE_HIGH, first_crossing, highest, load, value_at,  # noqa: E402
+                      wordline_after_sense)
 
 CODES = 8
-COLUMNS = ["time", "clk", "wl0", "xrep.rwl", "rbl", "sae7", "bl", "blb", "sbl", "sblb", "q7"]
+COLUMNS = ["time", "clk", "wl0", "wl1", "xrep.rwl", "rbl", "sae7", "bl", "blb", "sbl", "sblb", "q7"]
 PROBED = ["rbl", "bl", "blb", "sbl", "sblb"]
 SUPPLY_SETTLED = 2e-9
 
 
-def read_figures(data, vdd):
+def read_figures(data, vdd, code):
     """One table: the first read (row 0, a 0 on BL) is timed, both reads are judged."""
     time = data["time"]
     half = vdd / 2
@@ -25,6 +26,8 @@ def read_figures(data, vdd):
     second = first_crossing(time, data["clk"], half, +1, clock + 1e-9, math.inf)
     if second is None:
         raise BenchError("no second rising clock edge")
+    third = first_crossing(time, data["clk"], half, +1, second + 1e-9, math.inf)
+    second_end = time[-1] if third is None else third
 
     events = {
         "wordline": first_crossing(time, data["wl0"], half, +1, clock, second),
@@ -45,6 +48,14 @@ def read_figures(data, vdd):
     last_q = data["q7"][-1]
     reads_ok = first_q < half and last_q > half
 
+    # Code 0 may fire SAE before its wordline is up, so there a wordline that
+    # never gets up gives minus the read's length. Any other code fails.
+    after = wordline_after_sense(time, data["wl0"], sense, clock, second, vdd)
+    if after is None:
+        if code != 0:
+            raise BenchError(f"code {code}: WL0 never reaches {WORDLINE_HIGH:g} VDD in the first read")
+        after = clock - second
+
     settled = bisect.bisect_left(time, SUPPLY_SETTLED)
     lead = events["wordline"] - events["replica_wordline"]
     fire = sense - events["replica_bitline"]
@@ -56,6 +67,9 @@ def read_figures(data, vdd):
         "lead_minus_fire_ps": (lead - fire) * 1e12,
         "rbl_over_vdd_mv": (max(data["rbl"][settled:]) - vdd) * 1e3,
         "over_vdd_mv": (max(max(data[name][settled:]) for name in PROBED) - vdd) * 1e3,
+        "wl_peak_pct": highest(time, data["wl0"], clock, second) / vdd * 100,
+        "wl_after_sae_ps": after * 1e12,
+        "second_wl_peak_pct": highest(time, data["wl1"], second, second_end) / vdd * 100,
     }
 
 
@@ -66,16 +80,21 @@ def summarise(plain, search):
     if mid <= 0:
         raise BenchError(f"mid-code delay {mid:.1f} ps is not positive")
     passing = [code for code, figures in enumerate(search) if figures["reads_ok"]]
+    if not passing:
+        raise BenchError("no code passes the margin reads, so first_pass_margin_split_mv has no value")
     both = plain + search
     return {
         "span_minus_pct": (mid - delay[0]) / mid * 100,
         "span_plus_pct": (delay[7] - mid) / mid * 100,
         "monotonic": 1 if all(b > a for a, b in zip(delay, delay[1:])) else 0,
-        "first_search_code": passing[0] if passing else -1,
+        "first_search_code": passing[0],
         "code0_fails": 0 if search[0]["reads_ok"] else 1,
         "code0_short_mv": -search[0]["split_sense_mv"],
         "rbl_over_vdd_mv": max(figures["rbl_over_vdd_mv"] for figures in both),
         "over_vdd_mv": max(figures["over_vdd_mv"] for figures in both),
+        "wl_peak_pct": min(min(figures["wl_peak_pct"], figures["second_wl_peak_pct"]) for figures in both),
+        "wl_after_sae_ps": min(figures["wl_after_sae_ps"] for figures in plain[1:] + search[1:]),
+        "first_pass_margin_split_mv": search[passing[0]]["split_sense_mv"],
     }
 
 
@@ -85,7 +104,9 @@ def code_lines(prefix, per_code, names):
         for name in names:
             stem, _, unit = name.rpartition("_")
             value = figures[name]
-            if unit in ("ps", "mv"):
+            if unit == "pct":
+                lines.append(f"{prefix}{stem}_code{code}_{unit} = {value:.2f}")
+            elif unit in ("ps", "mv"):
                 lines.append(f"{prefix}{stem}_code{code}_{unit} = {value:.1f}")
             else:
                 lines.append(f"{prefix}{name}_code{code} = {value}")
@@ -110,7 +131,7 @@ def main(argv):
             for code in range(CODES):
                 name = f"replica_m{margin}_code{code}.dat"
                 try:
-                    runs[margin].append(read_figures(load(os.path.join(folder, name), COLUMNS), vdd))
+                    runs[margin].append(read_figures(load(os.path.join(folder, name), COLUMNS), vdd, code))
                 except BenchError as error:
                     raise BenchError(f"{name}: {error}")
         summary = summarise(runs[0], runs[1])
@@ -118,12 +139,17 @@ def main(argv):
         print(f"replica_post: {error}", file=sys.stderr)
         return 1
 
-    lines = code_lines("", runs[0], ["delay_ps", "split_bitline_mv", "split_sense_mv", "lead_minus_fire_ps"])
-    lines += code_lines("search_", runs[1], ["split_sense_mv", "reads_ok"])
+    wordline = ["wl_peak_pct", "wl_after_sae_ps"]
+    plain_names = ["delay_ps", "split_bitline_mv", "split_sense_mv", "lead_minus_fire_ps"]
+    lines = code_lines("", runs[0], plain_names + wordline)
+    lines += code_lines("search_", runs[1], ["split_sense_mv", "reads_ok"] + wordline)
     for line in lines:
         print(line)
     for name, value in summary.items():
-        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+        if name == "wl_peak_pct":
+            print(f"{name} = {value:.2f}")
+        else:
+            print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

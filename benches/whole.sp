@@ -89,6 +89,8 @@ Cq7 q7 0 10f
 + v(xissar.bl8) v(xissar.blb8) v(xissar.bl9) v(xissar.blb9) v(xissar.bl10) v(xissar.blb10) v(xissar.bl11) v(xissar.blb11) v(xissar.bl12) v(xissar.blb12) v(xissar.bl13) v(xissar.blb13) v(xissar.bl14) v(xissar.blb14) v(xissar.bl15) v(xissar.blb15)
 + v(xissar.rbl) v(we) v(ce) v(a0) v(a1) v(a2) v(a3) v(a4)
 + v(xissar.wld0) v(xissar.d0_l)
++ v(xissar.wl0) v(xissar.wl1) v(xissar.wl2) v(xissar.wl3) v(xissar.wl4) v(xissar.wl5) v(xissar.wl6) v(xissar.wl7)
++ v(xissar.wl8) v(xissar.wl9) v(xissar.wl10) v(xissar.wl11) v(xissar.wl12) v(xissar.wl13) v(xissar.wl14) v(xissar.wl15)
 
 * Gear with ngspice's default Sparse solver. KLU took about half the time at
 * 25 C, but at 85 C (ff and fs) it leaves microvolt noise on the models'
@@ -114,6 +116,8 @@ if end_time < 1200e-9
   stop when time > $&end_time
   resume
 end
+* time points and CPU time, for whole_post.py
+rusage all
 let sae = v(xissar.sae_7)
 let sbl0 = v(xissar.sbl0)
 let sblb0 = v(xissar.sblb0)
@@ -164,6 +168,22 @@ let blb14 = v(xissar.blb14)
 let bl15 = v(xissar.bl15)
 let blb15 = v(xissar.blb15)
 let rbl = v(xissar.rbl)
+let wl0 = v(xissar.wl0)
+let wl1 = v(xissar.wl1)
+let wl2 = v(xissar.wl2)
+let wl3 = v(xissar.wl3)
+let wl4 = v(xissar.wl4)
+let wl5 = v(xissar.wl5)
+let wl6 = v(xissar.wl6)
+let wl7 = v(xissar.wl7)
+let wl8 = v(xissar.wl8)
+let wl9 = v(xissar.wl9)
+let wl10 = v(xissar.wl10)
+let wl11 = v(xissar.wl11)
+let wl12 = v(xissar.wl12)
+let wl13 = v(xissar.wl13)
+let wl14 = v(xissar.wl14)
+let wl15 = v(xissar.wl15)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7
@@ -172,6 +192,7 @@ wrdata whole.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) sae sbl0
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + rbl v(we) v(ce) v(a0) v(a1) v(a2) v(a3) v(a4)
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 * WL0 at its driver and bit 0's D at the write driver, for the back-to-back
 * write of rows 0 and 5 (benches/r3_post.py)
 wrdata r3.dat v(xissar.wld0) v(xissar.d0_l)

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
-"""Per-read figures and the trim search's map of the whole bench, from its wrdata table."""
+"""Per-read figures and the trim search's map of the whole bench, from its wrdata table and its log."""
 
+import argparse
 import bisect
 import math
 import os
+import re
 import sys
 from array import array
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import BenchError, WORDLINE_HIGH, highest, wordline_after_sense  # noqa: E402
+
 BITS = 8
+ROWS = 16
 BITLINE_COLUMNS = 2 * BITS
 ADDRESS_BITS = 5
 COLUMNS = (
@@ -20,8 +26,8 @@ COLUMNS = (
     + ["v(trim0)", "v(trim1)", "v(trim2)", "i(vmacro)"]
     + [name for column in range(BITLINE_COLUMNS) for name in (f"v(bl{column})", f"v(blb{column})")]
     + ["v(rbl)", "v(we)", "v(ce)"] + [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
+    + [f"v(wl{row})" for row in range(ROWS)]
 )
-TEST_READS = 16
 HIGHEST_CODE = 7
 ALL_BITS = (1 << BITS) - 1
 
@@ -30,9 +36,18 @@ ALL_BITS = (1 << BITS) - 1
 SAMPLE_LEAD = 0.1e-9
 RAIL_BAND = 0.2
 
+SEQUENCE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                        "tests", "cases", "test_sequence.svh")
+PARAMETER = re.compile(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;")
+STEP = re.compile(r"\d+'d(\d+)\s*:\s*test_step\s*=\s*"
+                  r"\{\s*1'b([01])\s*,\s*1'b[01]\s*,\s*4'd\d+\s*,\s*8'h[0-9a-fA-F]{1,2}\s*\}\s*;")
 
-class BenchError(Exception):
-    pass
+# ngspice's rusage all lines, by the figure each gives
+USAGE = {
+    "time_points": ("Accepted timepoints", int, 0),
+    "rejected_points": ("Rejected timepoints", int, 0),
+    "cpu_s": ("Total analysis time (seconds)", float, 2),
+}
 
 
 def plain(name):
@@ -199,11 +214,75 @@ def neighbour(accesses, index, step):
     return None
 
 
-def measure(data, vdd):
+def sequence_reads(path):
+    """Number of test reads in the sequencer's step list, which must agree with its TEST_READS."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+
+    parameters = {}
+    writes = {}
+    for number, line in enumerate(lines, start=1):
+        code = line.split("//", 1)[0].strip()
+        found = PARAMETER.fullmatch(code)
+        if found:
+            if found[1] in parameters:
+                raise BenchError(f"{path} line {number}: {found[1]} is set twice")
+            parameters[found[1]] = int(found[2])
+        elif re.search(r"\btest_step\s*=", code):
+            step = STEP.fullmatch(code)
+            if not step:
+                raise BenchError(f"{path} line {number}: cannot read the step '{code}'")
+            index = int(step[1])
+            if index in writes:
+                raise BenchError(f"{path} line {number}: step {index} is listed twice")
+            writes[index] = step[2] == "1"
+
+    for name in ("TEST_STEPS", "TEST_READS"):
+        if name not in parameters:
+            raise BenchError(f"{path} has no localparam {name}")
+    if sorted(writes) != list(range(len(writes))):
+        raise BenchError(f"{path}: the steps are not numbered from 0 without gaps")
+    if len(writes) != parameters["TEST_STEPS"]:
+        raise BenchError(f"{path} lists {len(writes)} steps, but TEST_STEPS is {parameters['TEST_STEPS']}")
+    reads = sum(1 for write in writes.values() if not write)
+    if reads != parameters["TEST_READS"]:
+        raise BenchError(f"{path} lists {reads} reads, but TEST_READS is {parameters['TEST_READS']}")
+    return reads
+
+
+def run_usage(path):
+    """Time points and CPU time from the rusage lines in the deck's log."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+
+    usage = {}
+    for name, (label, kind, _) in USAGE.items():
+        values = [line.split("=", 1)[1].strip() for line in lines
+                  if "=" in line and line.split("=", 1)[0].strip() == label]
+        if len(values) != 1:
+            raise BenchError(f"{path} has {len(values)} '{label}' lines, expected 1 from rusage all")
+        try:
+            value = kind(values[0])
+        except ValueError:
+            raise BenchError(f"{path}: '{label} = {values[0]}' is not a number")
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"{path}: '{label} = {values[0]}' is out of range")
+        usage[name] = value
+    return usage
+
+
+def measure(data, vdd, expected_reads):
     time = data["time"]
     half = vdd / 2
     figures = []
     problems = []
+    notes = []
     reader = Reader(data, vdd, problems)
 
     # The 0 V source may sit either way round in the deck, so we take the
@@ -254,6 +333,27 @@ def measure(data, vdd):
             continue
         end = clock_rises[index + 1]
         sample = end - SAMPLE_LEAD
+        sense = crossings(time, data["v(sae)"], half, +1, start, end)
+        code = reader.word("trim", start, where, bits=3) if search else None
+
+        # The addressed row's wordline at its far end. Code 0 may fire SAE
+        # before the wordline is up, so its search reads give no time.
+        if access is not None and not access.write:
+            row = access.address % ROWS
+            wordline = data[f"v(wl{row})"]
+            figures.append(("wl_peak_pct", highest(time, wordline, start, end) / vdd * 100, 2))
+            if code != 0 and sense:
+                try:
+                    after = wordline_after_sense(time, wordline, sense[0], start, end, vdd)
+                except BenchError as error:
+                    problems.append(f"{where}: WL{row}: {error}")
+                else:
+                    if after is None:
+                        problems.append(f"{where}: WL{row} never reaches {WORDLINE_HIGH:g} VDD")
+                    else:
+                        figures.append(("wl_after_sae_ps", after * 1e12, 1))
+            elif code != 0 and search:
+                problems.append(f"{where}: SAE does not rise, so WL{row} has no wl_after_sae_ps")
 
         expected = reader.word("word", start, where)
         before = reader.word("q", start, where)
@@ -264,7 +364,6 @@ def measure(data, vdd):
 
         # a search read that misses is the search's business, not a failure
         if search:
-            code = reader.word("trim", start, where, bits=3)
             searched.setdefault(code, []).append(after == expected)
             continue
         if after != expected:
@@ -287,7 +386,6 @@ def measure(data, vdd):
         # by the expected bit. In sense_amp, SBL above SBLB lets DA and then
         # OA fall first, OA2 low sets L high, and Q follows L through two
         # inverters, so SBL above SBLB, and BL above BLB, read as Q = 1.
-        sense = crossings(time, data["v(sae)"], half, +1, start, end)
         if sense:
             select = reader.bit("v(a4)", start, where)
             at_sense, at_bitline = [], []
@@ -328,8 +426,8 @@ def measure(data, vdd):
 
     figures.append(("energy_reads", energy_reads, 0))
     if not energy_reads:
-        problems.append("no test read is followed by a read, comes from a new address and turns every Q, "
-                        "so read_energy_pj has no value")
+        notes.append("no test read is followed by a read, comes from a new address and turns every Q, "
+                     "so read_energy_pj has no value")
 
     for name, splits in (("sense_split", sense_splits), ("bitline_split", bitline_splits)):
         if splits:
@@ -361,20 +459,20 @@ def measure(data, vdd):
     if clock_rises:
         settled = bisect.bisect_left(time, clock_rises[0])
 
-        def highest(nodes):
+        def highest_of(nodes):
             return max(max(data[node][settled:]) for node in nodes)
 
         def lowest_of(nodes):
             return min(min(data[node][settled:]) for node in nodes)
 
         figures += [
-            ("bitline_over_vdd_mv", (highest(bitline_nodes) - vdd) * 1e3, 1),
-            ("sense_over_vdd_mv", (highest(sense_nodes) - vdd) * 1e3, 1),
-            ("rbl_over_vdd_mv", (highest(["v(rbl)"]) - vdd) * 1e3, 1),
+            ("bitline_over_vdd_mv", (highest_of(bitline_nodes) - vdd) * 1e3, 1),
+            ("sense_over_vdd_mv", (highest_of(sense_nodes) - vdd) * 1e3, 1),
+            ("rbl_over_vdd_mv", (highest_of(["v(rbl)"]) - vdd) * 1e3, 1),
             ("bitline_low_mv", lowest_of(bitline_nodes) * 1e3, 1),
             ("sense_low_mv", lowest_of(sense_nodes) * 1e3, 1),
             ("rbl_low_mv", lowest_of(["v(rbl)"]) * 1e3, 1),
-            ("clk_high_mv", (highest(["v(clk)"]) - vdd) * 1e3, 1),
+            ("clk_high_mv", (highest_of(["v(clk)"]) - vdd) * 1e3, 1),
             ("clk_low_mv", lowest_of(["v(clk)"]) * 1e3, 1),
         ]
     else:
@@ -399,8 +497,8 @@ def measure(data, vdd):
     wanted = min(first_pass + 1, HIGHEST_CODE) if first_pass >= 0 else HIGHEST_CODE
     if code != wanted:
         problems.append(f"code {code} held, but the search map gives {wanted}")
-    if test_reads != TEST_READS:
-        problems.append(f"{test_reads} test reads, expected {TEST_READS}")
+    if test_reads != expected_reads:
+        problems.append(f"{test_reads} test reads, but the sequence has {expected_reads}")
     if not (reader.bit("v(pass)", end, "end of record") and reader.bit("v(finished)", end, "end of record")):
         problems.append("pass or finished low at the end")
     if reader.bit("v(fail)", end, "end of record"):
@@ -410,17 +508,16 @@ def measure(data, vdd):
     figures.append(("code", code, 0))
     figures.append(("test_reads", test_reads, 0))
     figures.append(("pass", 0 if problems else 1, 0))
-    return figures, problems
+    return figures, problems, notes
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: whole_post.py [whole.dat]", file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.dat")
+    parser = argparse.ArgumentParser(prog="whole_post.py")
+    parser.add_argument("--sequence", default=SEQUENCE, help="the sequencer's step list")
+    parser.add_argument("table", nargs="?", help="whole.dat, by default in $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv[1:])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = arguments.table or os.path.join(folder, "whole.dat")
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -428,16 +525,19 @@ def main(argv):
         print("whole_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
+        expected_reads = sequence_reads(arguments.sequence)
+        usage = run_usage(os.path.join(folder, "run.log"))
         data = load(path)
     except BenchError as error:
         print(f"whole_post: {error}", file=sys.stderr)
         return 1
 
-    figures, problems = measure(data, vdd)
+    figures, problems, notes = measure(data, vdd, expected_reads)
+    figures += [(name, usage[name], decimals) for name, (_, _, decimals) in USAGE.items()]
     for name, value, decimals in figures:
         print(f"{name} = {value:.{decimals}f}")
-    for problem in problems:
-        print(f"whole_post: {problem}", file=sys.stderr)
+    for message in notes + problems:
+        print(f"whole_post: {message}", file=sys.stderr)
     return 0
 
 

@@ -3,6 +3,7 @@
 import bisect
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,18 @@ PERIOD = 20e-9
 EDGE = 50e-12
 FIRST_RISE = 10e-9
 CHECKERBOARD = [0xFF if read % 2 == 0 else 0x00 for read in range(16)]
+SEQUENCE = ROOT / "tests" / "cases" / "test_sequence.svh"
+# a run.log's rusage lines, among others of the same form
+USAGE_LOG = """No. of Data Rows : 13542
+Total elapsed time (seconds) = 2701.340
+Total iterations = 61211
+Transient iterations = 61190
+Transient timepoints = 13962
+Accepted timepoints = 13542
+Rejected timepoints = 420
+Total analysis time (seconds) = 2688.52
+Transient analysis time = 2688.11
+"""
 
 
 def ramp(points, when, before, after, width=EDGE):
@@ -61,8 +74,10 @@ def bench(test_words=CHECKERBOARD, test_ops=None, codes=None, held=None, q_delay
     reach it again 0.7 ns later), flip (bits whose sense inputs split the
     wrong way), flip_bitline (the same on the bitlines), sense_drop and
     bitline_drop (the read's drop at SAE), sae_at (SAE's rise after CLK),
-    no_sae. The column that A4 does not select splits the wrong way by
-    other_drop.
+    no_sae, and the addressed row's wordline: wl_up and wl_down (its edges
+    after CLK, 0.3 and 0.8 ns, so 0.9 VDD is passed 20 ps inside them) and
+    wl_top (its height). The column that A4 does not select splits the wrong
+    way by other_drop.
     """
     codes = {0: (True, True)} if codes is None else codes
     if held is None:
@@ -164,10 +179,15 @@ def bench(test_words=CHECKERBOARD, test_ops=None, codes=None, held=None, q_delay
         sides[node] += [(start + 0.2e-9, VDD), (start + 0.8e-9, VDD - 2 * drop),
                         (start + 10.0e-9, VDD - 2 * drop), (start + 10.5e-9, VDD)]
 
+    wordlines = {f"v(wl{row})": [(0.0, 0.0)] for row in range(16)}
     for cycle, read in enumerate(cycles):
         if not is_read(read):
             continue
         start = rise(cycle)
+        wordline = wordlines[f"v(wl{read['address'] % 16})"]
+        top = read.get("wl_top", VDD)
+        ramp(wordline, start + read.get("wl_up", 0.3e-9), 0.0, top)
+        ramp(wordline, start + read.get("wl_down", 0.8e-9), top, 0.0)
         if not read.get("no_sae"):
             ramp(sae, start + read.get("sae_at", 0.5e-9), 0.0, VDD)
             ramp(sae, start + 10e-9, VDD, 0.0)
@@ -186,6 +206,7 @@ def bench(test_words=CHECKERBOARD, test_ops=None, codes=None, held=None, q_delay
             other = 2 * bit + 1 - select
             fall(f"v(bl{other})" if one else f"v(blb{other})", start, other_drop)
     signals["v(sae)"] = sae
+    signals.update(wordlines)
     signals["v(rbl)"] = replica
     signals.update(sides)
 
@@ -219,7 +240,10 @@ def evaluate(points, when):
     return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
 
 
-def write(path, signals):
+def write(path, signals, log=USAGE_LOG):
+    """The table, and beside it the deck's log unless log is None."""
+    if log is not None:
+        (path.parent / "run.log").write_text(log)
     times = sorted({t for points in signals.values() for t, _ in points})
     times.append(times[-1] + 5e-9)
     names = whole_post.COLUMNS[1:]
@@ -231,10 +255,10 @@ def write(path, signals):
     return path
 
 
-def run(path, extra_env=None):
+def run(path, extra_env=None, arguments=()):
     env = dict(os.environ, SIGNOFF_VDD=str(VDD), SIGNOFF_DIR=str(path.parent))
     env.update(extra_env or {})
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True,
+    result = subprocess.run([sys.executable, str(SCRIPT), *arguments, str(path)], capture_output=True,
                             text=True, env=env, timeout=60)
     return result
 
@@ -722,12 +746,23 @@ def test_read_before_a_write_is_not_judged(tmp_path):
     assert "read_energy_pj has no value" in errors
 
 
-def test_no_judged_read_fails(tmp_path):
+def test_no_judged_read_still_passes(tmp_path):
+    # every test read from row 0, column 0, the address of the search's last read
+    ops = [read_op(0, word) for word in CHECKERBOARD]
+    found, errors = measured(tmp_path, test_ops=ops)
+    assert found["energy_reads"] == [0]
+    assert "read_energy_pj" not in found
+    assert found["test_reads"] == [16]
+    assert found["pass"] == [1], errors
+    assert "read_energy_pj has no value" in errors
+
+
+def test_no_judged_read_keeps_other_faults(tmp_path):
     found, errors = measured(tmp_path, test_words=[0xFF])
     assert found["energy_reads"] == [0]
     assert "read_energy_pj" not in found
     assert found["pass"] == [0]
-    assert "read_energy_pj has no value" in errors
+    assert "read_energy_pj has no value" in errors and "1 test reads, but the sequence has 16" in errors
 
 
 @pytest.mark.parametrize("pin, level", [("v(we)", VDD), ("v(ce)", 0.0)])
@@ -807,3 +842,189 @@ def test_rails_before_the_first_clock_edge_are_left_out(tmp_path):
     assert found["bitline_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
     assert found["sense_over_vdd_mv"] == [pytest.approx(0.0, abs=0.1)]
     assert found["rbl_low_mv"] == [pytest.approx(900.0, abs=0.1)]
+
+
+# wordline at the far end of the addressed row
+
+def after_sae(count, changes=None):
+    """count times of 280 ps, the default wordline's fall through 0.9 VDD after SAE, with changes by position."""
+    expected = [pytest.approx(280.0, abs=0.5)] * count
+    for position, value in (changes or {}).items():
+        expected[position] = pytest.approx(value, abs=0.5)
+    return expected
+
+
+def test_wordline_figures_of_a_plain_run(tmp_path):
+    found, errors = measured(tmp_path, codes={0: (False, True), 1: (True, True)})
+    assert found["pass"] == [1], errors
+    # four search reads and 16 test reads, of which the two at code 0 give no time
+    assert found["wl_peak_pct"] == [pytest.approx(100.0, abs=0.01)] * 20
+    assert found["wl_after_sae_ps"] == after_sae(18)
+
+
+@pytest.mark.parametrize("option, value, after", [("wl_down", 0.4e-9, -120.0), ("wl_up", 0.65e-9, -170.0)],
+                         ids=["down before SAE", "not up at SAE"])
+def test_wordline_below_the_level_at_sae_is_negative(tmp_path, option, value, after):
+    def edit(reads):
+        reads[4][option] = value
+    found, errors = measured(tmp_path, edit=edit)
+    assert found["pass"] == [1], errors
+    assert found["wl_after_sae_ps"] == after_sae(16, {2: after})
+
+
+@pytest.mark.parametrize("read", [0, 17])
+def test_wordline_peak_of_each_read(tmp_path, read):
+    def edit(reads):
+        reads[read]["wl_top"] = 0.96 * VDD
+    found, _ = measured(tmp_path, edit=edit)
+    expected = [pytest.approx(100.0, abs=0.01)] * 18
+    expected[read] = pytest.approx(96.0, abs=0.01)
+    assert found["wl_peak_pct"] == expected
+
+
+def test_test_read_wordline_short_of_the_level_fails(tmp_path):
+    # test read 5 is of row 2
+    def edit(reads):
+        reads[6]["wl_top"] = 0.85 * VDD
+    found, errors = measured(tmp_path, edit=edit)
+    assert found["pass"] == [0]
+    assert found["wl_peak_pct"][6] == pytest.approx(85.0, abs=0.01)
+    assert found["wl_after_sae_ps"] == after_sae(15)
+    assert "test read 5" in errors and "WL2 never reaches 0.9 VDD" in errors
+
+
+@pytest.mark.parametrize("short, fails", [((0, 1), False), ((2,), True)], ids=["code 0", "code 1"])
+def test_search_wordline_short_of_the_level(tmp_path, short, fails):
+    def edit(reads):
+        for read in short:
+            reads[read]["wl_top"] = 0.8 * VDD
+    found, errors = measured(tmp_path, codes={0: (False, True), 1: (True, True)}, edit=edit)
+    assert found["pass"] == [0 if fails else 1], errors
+    for read in short:
+        assert found["wl_peak_pct"][read] == pytest.approx(80.0, abs=0.01)
+    assert len(found["wl_after_sae_ps"]) == (17 if fails else 18)
+    assert ("WL15 never reaches 0.9 VDD" in errors) == fails
+
+
+@pytest.mark.parametrize("row, other", [(1, 8), (8, 1)])
+def test_wordline_of_the_addressed_row(tmp_path, row, other):
+    # another row rises to 60 % through the read, and A4 is high
+    signals = bench(test_ops=[read_op(16 | row, 0xFF)])
+    start = first_test_rise()
+    signals[f"v(wl{other})"] = sorted(signals[f"v(wl{other})"] + [
+        (start + 0.1e-9, 0.0), (start + 0.2e-9, 0.6 * VDD), (start + 0.9e-9, 0.6 * VDD), (start + 1.0e-9, 0.0)])
+    result = run(write(tmp_path / "whole.dat", signals))
+    found = figures(result)
+    assert found["wl_peak_pct"][-1] == pytest.approx(100.0, abs=0.01)
+    assert found["wl_after_sae_ps"] == after_sae(1)
+    assert "never reaches" not in result.stderr
+
+
+def test_wordline_up_to_the_next_edge_fails(tmp_path):
+    def edit(reads):
+        reads[17]["wl_down"] = 21e-9
+    found, errors = measured(tmp_path, edit=edit)
+    assert found["pass"] == [0]
+    assert found["wl_after_sae_ps"] == after_sae(15)
+    assert "test read 16" in errors and "WL7" in errors and "still above 0.9 VDD" in errors
+
+
+def test_search_read_without_sense_enable_fails(tmp_path):
+    def edit(reads):
+        reads[2]["no_sae"] = True
+    found, errors = measured(tmp_path, codes={0: (False, True), 1: (True, True)}, edit=edit)
+    assert found["pass"] == [0]
+    assert found["wl_after_sae_ps"] == after_sae(17)
+    assert "SAE does not rise, so WL15 has no wl_after_sae_ps" in errors
+
+
+# ngspice's rusage lines in the deck's log
+
+def test_run_usage_figures(tmp_path):
+    found, _ = measured(tmp_path)
+    assert found["time_points"] == [13542]
+    assert found["rejected_points"] == [420]
+    assert found["cpu_s"] == [pytest.approx(2688.52)]
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    "",
+    USAGE_LOG.replace("Accepted timepoints = 13542\n", ""),
+    USAGE_LOG.replace("Rejected timepoints = 420", "Rejected timepoints ="),
+    USAGE_LOG.replace("Total analysis time (seconds) = 2688.52", "Total analysis time (seconds) = 2688.5.2"),
+    USAGE_LOG.replace("Total analysis time (seconds) = 2688.52", "Total analysis time (seconds) = nan"),
+    USAGE_LOG.replace("Accepted timepoints = 13542", "Accepted timepoints = 1.3e4"),
+    USAGE_LOG + "Accepted timepoints = 13542\n",
+], ids=["no log", "empty", "no accepted points", "no rejected value", "garbled time", "nan time",
+        "points not a count", "twice"])
+def test_bad_run_log_fails(tmp_path, log):
+    result = run(write(tmp_path / "whole.dat", bench(), log=log))
+    assert result.returncode == 1
+    assert "run.log" in result.stderr
+    assert not result.stdout
+
+
+# test reads counted from the sequencer's step list
+
+def sequence(tmp_path, edit):
+    path = tmp_path / "sequence.svh"
+    path.write_text(edit(SEQUENCE.read_text()))
+    return path
+
+
+def as_writes(steps, text):
+    """The listed steps turned into writes."""
+    return re.sub(r"(5'd(?:%s):\s*test_step = \{1'b)0" % "|".join(map(str, steps)), r"\g<1>1", text)
+
+
+def without(steps, text):
+    return "\n".join(line for line in text.splitlines()
+                     if not any(line.strip().startswith(f"5'd{step}:") for step in steps))
+
+
+def test_project_sequence_has_16_reads():
+    assert whole_post.sequence_reads(str(SEQUENCE)) == 16
+
+
+@pytest.mark.parametrize("edit, reads", [
+    (lambda text: as_writes(range(8, 12), text).replace("TEST_READS = 16", "TEST_READS = 12"), 12),
+    (lambda text: without(range(24, 32), text).replace("TEST_STEPS = 32", "TEST_STEPS = 24")
+     .replace("TEST_READS = 16", "TEST_READS = 8"), 8),
+], ids=["12 of 32 steps", "8 of 24 steps"])
+def test_read_count_follows_the_sequence(tmp_path, edit, reads):
+    path = sequence(tmp_path, edit)
+    assert whole_post.sequence_reads(str(path)) == reads
+    table = tmp_path / "whole.dat"
+    found = figures(run(write(table, bench(test_words=CHECKERBOARD[:reads])), arguments=["--sequence", str(path)]))
+    assert found["test_reads"] == [reads]
+    assert found["pass"] == [1]
+    result = run(write(table, bench()), arguments=["--sequence", str(path)])
+    assert figures(result)["pass"] == [0]
+    assert f"16 test reads, but the sequence has {reads}" in result.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: as_writes([30], text), "lists 15 reads, but TEST_READS is 16"),
+    (lambda text: text.replace("TEST_READS = 16", "TEST_READS = 17"), "lists 16 reads, but TEST_READS is 17"),
+    (lambda text: text.replace("TEST_STEPS = 32", "TEST_STEPS = 33"), "lists 32 steps, but TEST_STEPS is 33"),
+    (lambda text: text.replace("localparam int TEST_READS = 16;\n", ""), "no localparam TEST_READS"),
+    (lambda text: text.replace("5'd9:  test_step", "5'd8:  test_step"), "step 8 is listed twice"),
+    (lambda text: without([12], text), "not numbered from 0 without gaps"),
+    (lambda text: text.replace("4'd15, 8'h00}", "4'd15, 8'h0O}", 1), "cannot read the step"),
+    (lambda text: text.replace("{1'b0, 1'b1, 4'd0,  8'hFF}", "{1'bx, 1'b1, 4'd0,  8'hFF}", 1), "cannot read the step"),
+    (lambda text: "", "no localparam"),
+], ids=["a read less", "count too high", "step count", "no count", "step twice", "gap", "garbled data",
+        "unknown write bit", "empty"])
+def test_bad_sequence_fails(tmp_path, edit, message):
+    path = sequence(tmp_path, edit)
+    result = run(write(tmp_path / "whole.dat", bench()), arguments=["--sequence", str(path)])
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not result.stdout
+
+
+def test_missing_sequence_fails(tmp_path):
+    result = run(write(tmp_path / "whole.dat", bench()), arguments=["--sequence", str(tmp_path / "none.svh")])
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr and "none.svh" in result.stderr
