@@ -72,7 +72,7 @@ done
 endef
 
 # Model parameters of the five corners, from the model bench's block decks,
-# into model/params (committed, for the logic bench). About 2 minutes of CPU
+# into model/params (committed, for the logic bench). About 6 minutes of CPU
 # a corner.
 MODEL_CORNERS = tt ss ff sf fs
 model-params: layout
@@ -83,7 +83,7 @@ model-params: layout
 	done
 	$(PYTHON) scripts/model_table.py $(MODEL_CORNERS) > doc/model_bench.csv
 
-# Code 5, the code that the search holds at tt, read on the macro at tt and
+# Code 3, the code that the search holds at tt, read on the macro at tt and
 # at the tt process's supply and temperature extremes, outside CI
 HOLD_CORNERS = tt tt_cold tt_hot tt_low tt_high
 trim-conditions: layout

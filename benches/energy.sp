@@ -6,7 +6,7 @@
 .include $ROOT/benches/issar_split.spice
 .include $ROOT/benches/issar_cores.ic
 
-.param code=5
+.param code=3
 .param ramp=1n
 
 * one 0 V branch a block group, so each group's charge is read apart

@@ -53,7 +53,7 @@ module logic_bench;
     task automatic expected_result(output int code, output logic expect_fail);
         int first = -1;
         for (int candidate = 7; candidate >= 0; candidate--) begin
-            real split = macro.split_mv(candidate, macro.vdd);
+            real split = macro.decision_split_mv(candidate, macro.vdd);
             logic all_pass = 1'b1;
             for (int bit_index = 0; bit_index < 8; bit_index++) begin
                 all_pass &= macro.bit_read(1'b1, 1'b1, split, macro.offset_mv[bit_index], 1'b1);

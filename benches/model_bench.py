@@ -1,6 +1,6 @@
-"""Fits the real-number model to block decks at one corner and runs the trim
-search on it (mode fit), then also compares its access time with a short
-transistor read of the macro at the held code (mode full)."""
+"""Fits the real-number model to block decks and to reads of the macro at one
+corner and runs the trim search on it (mode fit), then also compares its access
+time and split with a short transistor read of the macro at the held code (mode full)."""
 
 import math
 import os
@@ -21,13 +21,24 @@ SUPPLY_STEP = 0.15
 # straddle the held code's at every corner.
 SENSE_LEADS = (0.02, 0.06)
 
+# The macro deck reads both words at these codes for the split fit. Code 7
+# is among them so that a saturation at the top would show in the fit's
+# residual.
+FIT_CODES = (1, 4, 7)
+HIGHEST_CODE = 7
+# the read deck's clock: first rise and period (ns); it pauses 1 ns after each fall
+CLOCK_START_NS = 10
+CLOCK_PERIOD_NS = 20
+# a pin counts as set within a tenth of the supply from its rail
+RAIL_BAND = 0.1
+
 CONTROL_COLUMNS = ["time", "clk", "xrep.rwl", "rdone", "sae_7", "wl0"]
 SLICE_COLUMNS = ["time", "wl0", "wl15", "sae", "sbl", "sblb", "q"]
-READ_COLUMNS = (["time", "clk"] + [f"q{bit}" for bit in range(8)] + ["sae"]
+READ_COLUMNS = (["time", "clk", "a0", "margin", "trim0", "trim1", "trim2"] + [f"q{bit}" for bit in range(8)] + ["sae"]
                 + [name for bit in range(8) for name in (f"sbl{bit}", f"sblb{bit}")])
 PORTS = ["pre_b", "wen", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "mrg", "wl0"]
 PARAMETERS = ["v_fit", "vt_gate", "vt_cell", "alpha", "d_rwl", "tau_rbl", "tau_trim", "d_fire",
-              "d_wl", "d_develop", "split_rate", "d_sense", "tau_sense", "split_ref", "margin_mv"]
+              "d_wl", "d_develop", "split_rate", "d_sense", "tau_sense", "split_ref", "margin_mv", "t_decide"]
 
 
 def rise(time, values, level, start, end, what):
@@ -157,10 +168,6 @@ def slice_reads(table, vdd):
 
 
 def slice_parameters(reads):
-    plain = reads[:4]
-    split_rate, intercept = line_fit([read["develop"] for read in plain], [read["split"] for read in plain])
-    if split_rate <= 0:
-        raise BenchError(f"split falls with the time to SAE ({split_rate:.1f} mV/ns)")
     short, long = reads[1], reads[3]
     if short["sense"] is None or long["sense"] is None:
         raise BenchError("Q did not toggle on the reads of a 1")
@@ -171,8 +178,6 @@ def slice_parameters(reads):
     if margin <= 0:
         raise BenchError(f"margin reads give {margin:.1f} mV")
     return {
-        "d_develop": -intercept / split_rate,
-        "split_rate": split_rate,
         "d_sense": long["sense"],
         "tau_sense": tau_sense,
         "split_ref": long["split"],
@@ -180,32 +185,174 @@ def slice_parameters(reads):
     }
 
 
+# macro reads
+
+def pin_level(time, values, when, vdd, what):
+    value = waveform.value_at(time, values, when)
+    if value > (1 - RAIL_BAND) * vdd:
+        return 1
+    if value < RAIL_BAND * vdd:
+        return 0
+    raise BenchError(f"{what} at {value:.3f} V at the clock edge at {when * 1e9:.2f} ns")
+
+
 def macro_reads(table, vdd):
-    """Access (ns), the eight signed splits (mV) and the wrong bits of the read of 0xFF and then 0x00."""
+    """Each read's code, word, margin, SAE (ns after the clock), eight splits signed by the word (mV),
+    wrong bits, bits right but not toggled, and access to the last Q that toggled (ns, None if none did)."""
     time = table["time"]
     half = vdd / 2
-    clock = waveform.crossings(time, table["clk"], half, +1)
-    if len(clock) != 2:
-        raise BenchError(f"read deck: {len(clock)} clock edges, expected 2")
-    results = []
-    for edge, expected in ((clock[0], 1), (clock[1], 0)):
-        end = min(edge + 9e-9, time[-1])
-        sae = rise(time, table["sae"], half, edge, end, "macro SAE")
-        last = edge
+    edges = waveform.crossings(time, table["clk"], half, +1)
+    if not edges:
+        raise BenchError("read deck: no clock edge")
+    reads = []
+    for index, edge in enumerate(edges):
+        end = edge + 9e-9
+        if end > time[-1]:
+            raise BenchError(f"read deck ends {(time[-1] - edge) * 1e9:.2f} ns into read {index}")
+        code = sum(pin_level(time, table[f"trim{bit}"], edge, vdd, f"read {index}: TRIM{bit}") << bit
+                   for bit in range(3))
+        word = pin_level(time, table["a0"], edge, vdd, f"read {index}: A0")
+        margin = pin_level(time, table["margin"], edge, vdd, f"read {index}: MARGIN")
+        sae = rise(time, table["sae"], half, edge, end, f"read {index}: SAE")
         splits = []
-        wrong = 0
+        wrong = stale = 0
+        last = edge
         for bit in range(8):
             q = table[f"q{bit}"]
-            found = waveform.first_crossing(time, q, half, +1 if expected else -1, edge, end)
-            if found is None or (waveform.value_at(time, q, end) > half) != bool(expected):
+            toggle = waveform.first_crossing(time, q, half, +1 if word else -1, edge, end)
+            if (waveform.value_at(time, q, end) > half) != bool(word):
                 wrong += 1
-            else:
-                last = max(last, found)
+            elif toggle is None:
+                stale += 1
+            if toggle is not None:
+                last = max(last, toggle)
             difference = (waveform.value_at(time, table[f"sbl{bit}"], sae)
                           - waveform.value_at(time, table[f"sblb{bit}"], sae))
-            splits.append((difference if expected else -difference) * 1e3)
-        results.append({"access": (last - edge) * 1e9, "splits": splits, "wrong": wrong})
-    return results
+            splits.append((difference if word else -difference) * 1e3)
+        access = (last - edge) * 1e9 if last > edge else None
+        reads.append({"code": code, "word": word, "margin": margin, "sae": (sae - edge) * 1e9,
+                      "splits": splits, "wrong": wrong, "stale": stale, "access": access})
+    return reads
+
+
+def plain_plan(codes):
+    """Both words at each code, 0xFF first, so every Q toggles on every read."""
+    return [(code, word) for code in codes for word in (1, 0)]
+
+
+def check_plain(reads, codes):
+    plan = plain_plan(codes)
+    if len(reads) < len(plan):
+        raise BenchError(f"read deck: {len(reads)} reads, expected at least {len(plan)} plain ones")
+    for index, ((code, word), read) in enumerate(zip(plan, reads)):
+        if (read["code"], read["word"], read["margin"]) != (code, word, 0):
+            raise BenchError(f"read {index} at code {read['code']}, word {read['word']}, margin {read['margin']}; "
+                             f"expected a plain read of word {word} at code {code}")
+    return reads[:len(plan)]
+
+
+def margin_search(reads, start):
+    """The first code at which the margin reads pass both words (None if code 7 fails), and each tried
+    code's result, after checking that the reads follow the deck's search from the start code, 0x00
+    first at each code."""
+    code, word = start, 0
+    lowest_pass, highest_fail = HIGHEST_CODE + 1, -1
+    results = {}
+    for index, read in enumerate(reads):
+        if (read["code"], read["word"], read["margin"]) != (code, word, 1):
+            raise BenchError(f"margin read {index} at code {read['code']}, word {read['word']}, margin "
+                             f"{read['margin']}; the search expects word {word} at code {code}")
+        right = read["wrong"] == 0
+        if right and word == 0:
+            word = 1
+            continue
+        results[code] = right
+        if right:
+            lowest_pass = code
+            finished = code == 0 or highest_fail == code - 1
+            code -= 1
+        else:
+            highest_fail = code
+            finished = code == HIGHEST_CODE or lowest_pass == code + 1
+            code += 1
+        word = 0
+        if finished:
+            if index != len(reads) - 1:
+                raise BenchError(f"{len(reads) - index - 1} margin reads after the search finished")
+            return (lowest_pass if lowest_pass <= HIGHEST_CODE else None), results
+    raise BenchError(f"the margin reads stop before the search finished ({len(reads)} reads)")
+
+
+def split_points(reads):
+    """Mean split (mV) at each code over both words and all bits."""
+    splits = {}
+    for read in reads:
+        splits.setdefault(read["code"], []).extend(read["splits"])
+    return {code: sum(values) / len(values) for code, values in splits.items()}
+
+
+def split_between(points, code):
+    """The macro's split at a code, straight between the nearest read codes either side."""
+    if code in points:
+        return points[code]
+    below = [read for read in points if read < code]
+    above = [read for read in points if read > code]
+    if not below or not above:
+        raise BenchError(f"code {code} lies outside the read codes {sorted(points)}")
+    low, high = max(below), min(above)
+    return points[low] + (points[high] - points[low]) * (code - low) / (high - low)
+
+
+# model fits on the macro
+
+def model_sae(params, code):
+    """The model's clock to SAE (ns) at its fit supply."""
+    return params["d_rwl"] + params["d_fire"] + params["tau_rbl"] + code * params["tau_trim"]
+
+
+def model_split(params, t_sae):
+    """The model's split (mV) at its fit supply when SAE fires at t_sae (ns)."""
+    return max(params["split_rate"] * (t_sae - params["d_wl"] - params["d_develop"]), 0.0)
+
+
+def split_fit(points, params):
+    """split_rate and d_develop from the macro's split at each code against the model's own SAE time,
+    and the largest residual (mV)."""
+    codes = sorted(points)
+    if len(codes) < 3:
+        raise BenchError(f"split fit over {len(codes)} codes, need 3")
+    times = [model_sae(params, code) for code in codes]
+    split_rate, intercept = line_fit(times, [points[code] for code in codes])
+    if split_rate <= 0:
+        raise BenchError(f"the macro's split falls with the code ({split_rate:.1f} mV/ns)")
+    fit = {"split_rate": split_rate, "d_develop": -intercept / split_rate - params["d_wl"]}
+    residual = max(abs(points[code] - (split_rate * time + intercept)) for code, time in zip(codes, times))
+    return fit, residual
+
+
+def decision_delay(first_pass, params):
+    """t_decide (ns) that makes the model's margin reads pass from the macro's first passing code.
+
+    A margin read on the model passes at code c once t_decide reaches need(c), the time after SAE at
+    which its split reaches the margin. The macro's first pass p puts t_decide in [need(p), need(p - 1)),
+    and we take the middle, since the bracket is all the margin reads tell. Without a failing code
+    below (p = 0) we take need(0), and with no passing code the middle of [0, need(7)). Below zero the
+    bracket cannot be met, because the model then passes a code that the macro fails even when judged
+    at SAE, so we hold 0 and the model passes early.
+    """
+    def need(code):
+        start = params["d_wl"] + params["d_develop"]
+        return start + params["margin_mv"] / params["split_rate"] - model_sae(params, code)
+
+    if first_pass is None:
+        upper = need(HIGHEST_CODE)
+        return max(upper / 2, 0.0)
+    if first_pass == 0:
+        return max(need(0), 0.0)
+    lower, upper = max(need(first_pass), 0.0), need(first_pass - 1)
+    if upper <= 0:
+        return 0.0
+    return (lower + upper) / 2
 
 
 # running
@@ -233,9 +380,44 @@ def run_deck(template, name, replacements, directory):
         raise BenchError(f"{name}: ngspice failed (status {status}, see {log})")
 
 
-def read_macro(base, code, directory, vdd):
-    run_deck("model_read.sp", "model_read", dict(base, CODE=code), directory)
-    return macro_reads(waveform.load(directory / "model_read.dat", READ_COLUMNS), vdd)
+def read_fields(codes, vdd, guess_mv=None):
+    """The read deck's fields: a pause after every read that the plan and a whole search can take, and
+    bit 0's split at SAE in the first and last plain codes' reads, for the search's start at guess_mv."""
+    plan = plain_plan(codes)
+    count = len(plan) + (2 * (HIGHEST_CODE + 1) if guess_mv is not None else 0)
+    stops = [CLOCK_START_NS + CLOCK_PERIOD_NS * index + CLOCK_PERIOD_NS / 2 + 1 for index in range(count)]
+    measures = [f"        meas tran plain_split_{index} find plain_difference when v(xissar.sae_7)={vdd / 2:g} "
+                f"rise={index + 1}" for index in range(len(plan))]
+    last = len(plan) - 2
+    measures += ["        let low_split = (plain_split_0 - plain_split_1) / 2",
+                 f"        let high_split = (plain_split_{last} - plain_split_{last + 1}) / 2"]
+    return {"STOPS": "\n".join(f"stop when time = {stop:g}n" for stop in stops),
+            "PLAIN_CODES": " ".join(str(code) for code, _ in plan),
+            "PLAIN_WORDS": " ".join(str(word) for _, word in plan),
+            "SEARCH": int(guess_mv is not None), "VDD": vdd, "TSTOP": f"{stops[-1] + CLOCK_PERIOD_NS / 2:g}n",
+            "PLAIN_SPLITS": "\n".join(measures), "LOW_CODE": codes[0], "CODE_SPAN": codes[-1] - codes[0],
+            "GUESS": f"{(guess_mv or 0) * 1e-3:.6g}"}
+
+
+def read_macro(base, directory, vdd, name, codes, guess_mv=None):
+    """The macro's plain reads of both words at each code and, with guess_mv, the margin search, in one
+    transient: the plain reads, the search's first passing code and each tried code's result."""
+    run_deck("model_read.sp", name, dict(base, **read_fields(codes, vdd, guess_mv)), directory)
+    (directory / "model_read.dat").rename(directory / f"{name}.dat")
+    reads = macro_reads(waveform.load(directory / f"{name}.dat", READ_COLUMNS), vdd)
+    plain = check_plain(reads, codes)
+    if guess_mv is None:
+        if len(reads) != len(plain):
+            raise BenchError(f"{name}: {len(reads)} reads, expected {len(plain)}")
+        return plain, None, None
+    if len(reads) == len(plain):
+        raise BenchError(f"{name}: no margin reads")
+    first_pass, results = margin_search(reads[len(plain):], reads[len(plain)]["code"])
+    return plain, first_pass, results
+
+
+def plain_failures(reads):
+    return sum(read["wrong"] + read["stale"] for read in reads)
 
 
 def search_on_model(params_path, vdd, directory):
@@ -252,8 +434,9 @@ def parse_search(output):
     held = fail = None
     for line in output.splitlines():
         words = line.split()
-        if words[:1] == ["code"] and len(words) == 8:
-            codes[int(words[1])] = {"split": float(words[3]), "access": float(words[5]), "sae": float(words[7])}
+        if words[:1] == ["code"] and len(words) == 10:
+            codes[int(words[1])] = {"split": float(words[3]), "access": float(words[5]), "sae": float(words[7]),
+                                    "decide": float(words[9])}
         elif words[:1] == ["held_code"] and len(words) == 2:
             held = int(words[1])
         elif words[:1] == ["search_fail"] and len(words) == 2:
@@ -264,7 +447,8 @@ def parse_search(output):
 
 
 def fit_and_search(base, directory, vdd):
-    """The fitted parameters, the slice's port loads and the search's codes, held code and fail flag."""
+    """The fitted parameters, the slice's port loads, the search's codes, held code and fail flag, and
+    the macro's split at each read code, first passing code and the split fit's largest residual."""
     v_other = vdd - SUPPLY_STEP
 
     # the slice's port loads, then the control path at the corner's supply and one step below it
@@ -295,21 +479,45 @@ def fit_and_search(base, directory, vdd):
     params["vt_gate"] = threshold_from_ratio(logic_sum(fits["low"]) / logic_sum(fits["fit"]), vdd, v_other)
     params["vt_cell"] = threshold_from_ratio(replica_mid(fits["low"]) / replica_mid(fits["fit"]), vdd, v_other)
 
-    # bitline, sense amplifier and margin on the extracted slice
+    # sense amplifier and margin on the extracted slice
     delays = sense_delays(params)
     run_deck("model_slice.sp", "model_slice", dict(base, D1=f"{delays[0]:.4f}n", D2=f"{delays[1]:.4f}n"), directory)
     params.update(slice_parameters(slice_reads(waveform.load(directory / "model_slice.dat", SLICE_COLUMNS), vdd)))
     params["v_fit"] = vdd
     params["alpha"] = ALPHA
 
+    # split against code and the margin reads' decision on the macro
+    plain, first_pass, _ = read_macro(base, directory, vdd, "model_read_fit", FIT_CODES, params["margin_mv"])
+    points = split_points(plain)
+    fit, residual = split_fit(points, params)
+    params.update(fit)
+    params["t_decide"] = decision_delay(first_pass, params)
+
     params_path = directory / "model_params.txt"
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    lines = [f"# Generated by benches/model_bench.py from the block decks at corner {corner}, {vdd} V"]
+    lines = [f"# Generated by benches/model_bench.py from the block decks and macro reads at corner {corner}, {vdd} V"]
     lines += [f"{name} {params[name]:.6g}" for name in PARAMETERS]
     params_path.write_text("\n".join(lines) + "\n")
 
     codes, held, fail = search_on_model(params_path, vdd, directory)
-    return params, ports, codes, held, fail
+    check_model(codes, params)
+    macro = {"points": points, "first_pass": first_pass, "residual": residual, "failures": plain_failures(plain)}
+    return params, ports, codes, held, fail, macro
+
+
+def check_model(codes, params):
+    """The model's SAE and split at each code as the fit assumed them, so the SV equations and the fit agree."""
+    for code, figures in codes.items():
+        sae = model_sae(params, code)
+        split = model_split(params, sae)
+        if abs(figures["sae"] - sae) > 1e-3 or abs(figures["split"] - split) > 0.01 + 1e-4 * split:
+            raise BenchError(f"code {code}: the model gives SAE {figures['sae']:.4f} ns and {figures['split']:.3f} mV, "
+                             f"the fit {sae:.4f} ns and {split:.3f} mV")
+
+
+def held_by_search(first_pass):
+    """The code that the trim search holds after this first passing code (None: no code passes)."""
+    return HIGHEST_CODE if first_pass is None else min(first_pass + 1, HIGHEST_CODE)
 
 
 def parse_mode(arguments):
@@ -336,34 +544,57 @@ def main():
 
     # only the macro's two reads at the given code
     if mode == "read":
-        reads = read_macro(base, code, directory, vdd)
+        reads, _, _ = read_macro(base, directory, vdd, "model_read", [code])
+        accesses = [read["access"] for read in reads]
+        if None in accesses:
+            raise BenchError(f"no Q toggled in a read at code {code}")
         splits = [split for read in reads for split in read["splits"]]
-        print(f"read_access_ns = {max(read['access'] for read in reads):.4f}")
+        print(f"read_access_ns = {max(accesses):.4f}")
         print(f"read_split_min_mv = {min(splits):.2f}")
         print(f"read_split_mean_mv = {sum(splits) / len(splits):.2f}")
-        print(f"read_failures = {sum(read['wrong'] for read in reads)}")
+        print(f"read_failures = {plain_failures(reads)}")
         return
 
-    params, ports, codes, held, fail = fit_and_search(base, directory, vdd)
+    params, ports, codes, held, fail, macro = fit_and_search(base, directory, vdd)
     model_access = codes[held]["access"]
+    model_split_mv = codes[held]["split"]
     print(f"held_code = {held}")
     print(f"search_fail = {fail}")
     print(f"access_ns = {model_access:.4f}")
-    print(f"split_mv = {codes[held]['split']:.2f}")
+    print(f"split_mv = {model_split_mv:.2f}")
     print(f"margin_mv = {params['margin_mv']:.2f}")
     print(f"step_mv = {codes[4]['split'] - codes[3]['split']:.2f}")
     print(f"slice_sae_ff = {ports['sae']:.2f}")
+    print(f"t_decide_ns = {params['t_decide']:.4f}")
+    print(f"split_fit_residual_mv = {macro['residual']:.2f}")
+    print(f"transistor_held_code = {held_by_search(macro['first_pass'])}")
+    print(f"transistor_search_fail = {int(macro['first_pass'] is None)}")
+    print(f"fit_read_failures = {macro['failures']}")
     if mode == "fit":
+        transistor_split = split_between(macro["points"], held)
+        print(f"transistor_split_mv = {transistor_split:.2f}")
+        print(f"split_error_pct = {split_error(model_split_mv, transistor_split):.2f}")
         return
 
     # the macro on transistors at the held code
-    reads = read_macro(base, held, directory, vdd)
-    transistor_access = sum(read["access"] for read in reads) / len(reads)
+    reads, _, _ = read_macro(base, directory, vdd, "model_read_held", [held])
+    accesses = [read["access"] for read in reads]
+    if None in accesses:
+        raise BenchError("no Q toggled in a read at the held code")
+    transistor_access = sum(accesses) / len(accesses)
     splits = [split for read in reads for split in read["splits"]]
+    transistor_split = sum(splits) / len(splits)
     print(f"transistor_access_ns = {transistor_access:.4f}")
-    print(f"transistor_split_mv = {sum(splits) / len(splits):.2f}")
-    print(f"transistor_read_failures = {sum(read['wrong'] for read in reads)}")
+    print(f"transistor_split_mv = {transistor_split:.2f}")
+    print(f"split_error_pct = {split_error(model_split_mv, transistor_split):.2f}")
+    print(f"transistor_read_failures = {plain_failures(reads)}")
     print(f"access_error_pct = {abs(model_access - transistor_access) / transistor_access * 100:.2f}")
+
+
+def split_error(model, transistor):
+    if transistor <= 0:
+        raise BenchError(f"the macro's split at the held code is {transistor:.2f} mV")
+    return abs(model - transistor) / transistor * 100
 
 
 if __name__ == "__main__":

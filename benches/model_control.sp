@@ -179,7 +179,8 @@ Csae6 sae_6 0 {c_sae}
 Rsae7 sae_6 sae_7 25
 Csae7 sae_7 0 {c_sae}
 
-.option method=gear
+* device bypass: a third less CPU, edges within 0.2 ps
+.option method=gear bypass=1
 .control
 set num_threads=1
 save v(clk) v(xrep.rwl) v(rdone) v(sae_7) v(wl0)

@@ -7,8 +7,9 @@ below was shown with a concrete failing example and the plan was corrected.
 The last column names the test or run that covers the case, with what it
 gave where it has run. "Still open" marks a cover that needs a run or a
 part not built yet, which stands on the pending list. R11 to R17 come from
-the review of the first cut and were fixed in the second, and R18 to R24
-from the review of the landed circuit with its drawn slice.
+the review of the first cut and were fixed in the second, R18 to R24
+from the review of the landed circuit with its drawn slice, and R25 to R32
+from the review of the wordline cut and the held split.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +281,90 @@ from the review of the landed circuit with its drawn slice.
        still reaches 79 to 176 mV above VDD and 32 to 205 mV below ground,
        so the 10 ps edges were not the cause (pending, whole bench pin
        edges).
+   * - R25
+     - The wordline cut did not wait for the wordline. ARMED rose 706 ps
+       after CLK at every code while the wordline crossed VDD/2 at 830 ps
+       (tt, extracted slice), the wordline was a 120 ps pulse that peaked at
+       84 % of VDD and fell at the same time at every code, so a fixed gate
+       chain set the development window.
+     - Serious
+     - ARMED is a half-scale dummy upper line with its wire and row-gate
+       loads, two gates ahead of the wordline, and the cut reaches the
+       wordline five gates after it; RDONE reaches the cut through two
+       inverters, so at the long codes the wordline falls after SAE. The
+       fire path lost its slow NOR latch (design failures, armed cut that did
+       not wait for the wordline, SAE latch slow to set).
+     - Project rows wordline_peak and wordline_after_sae on the replica bench
+       (lowest far-end peak over every code and both reads, at least 95 % of
+       VDD; time from SAE to the wordline's fall through 0.9 VDD at codes 1
+       to 7, at least 0 ps) and whole_wordline_peak and
+       whole_wordline_after_sae on every read of the whole bench, at every
+       corner; the replica bench at the ff, -40 C, 1.98 V crossing
+       (make crossings).
+   * - R26
+     - The margin read passed on the latch's late inputs: the read selects
+       reached VDD - 0.5 V 81 ps after SAE and a margin read at code 2 passed
+       with -0.9 and +1.8 mV of margin split at SAE (tt).
+     - Serious
+     - The read selects come from sael through a NOR3 and a 16 um pfet,
+       crossing VDD/2 1 to 7 ps after SAE, so the latch decides on the split
+       at SAE. The read pass pfets are 3 um and the couplers 2.4 um (drawn),
+       for the sense-to-bitline ratio and the margin that the split window
+       needs (design failures, read selects off too early or too late,
+       margin kick behind the wordline).
+     - The replica bench's first_pass_margin_split_mv (the margin read's
+       split at SAE at the first passing code) and the whole bench's split at
+       both nodes at every corner (bitline_split), and at the ff cold
+       crossing.
+   * - R27
+     - The model's search held code 5 at ff where the macro's held 2; the
+       model's split at its held code was 24 to 66 % off the macro's read at
+       that code.
+     - Serious
+     - The model's split against code is fitted on the macro at codes 1, 4
+       and 7, and a margin read is judged at SAE plus a fitted decision
+       delay, found from the macro's own margin reads around its first
+       passing code.
+     - Project row model_split_agreement (model_fit.split_error_pct at most
+       15 %) beside model_split, at every corner, and the planted fault
+       replica_cells_unwired on model_split.
+   * - R28
+     - The predecode lines, CUT_B and ARMED carried no wire load.
+     - Serious
+     - scripts/gen_row_decoder.py puts a pi section on every predecode line
+       (50 ohm, 15 fF), on CUT and on the dummy line.
+     - The decoder bench and the replica bench at every corner, with R25's
+       wordline rows.
+   * - R29
+     - CI's CPU rose with the machine, not with the circuit.
+     - Serious
+     - The whole bench runs rusage all and prints its accepted and rejected
+       time points and its CPU time; the levers are the next piece of work.
+     - whole.time_points, whole.rejected_points and whole.cpu_s at every
+       corner, and .ci/run's time, in the README (run time). Still open
+       (pending, whole bench CPU).
+   * - R30
+     - Half of the over-VDD excursion comes from PRE_B's release.
+     - Minor
+     - Not treated yet; the rails are the next piece of work.
+     - whole_bitline_over_vdd and whole_sense_over_vdd at every corner.
+       Still open (pending).
+   * - R31
+     - Stale figures in the README, pending and design failures.
+     - Minor
+     - Each figure now names the run that gave it.
+     - Reading the README, pending and doc/ against the CI run's tables.
+   * - R32
+     - The whole bench's verdict depended on its own test sequence: a
+       sequence of another length, or one with no read that qualifies for
+       read energy, gave pass = 0 with every word right.
+     - Minor
+     - benches/whole_post.py counts the test reads in
+       tests/cases/test_sequence.svh and keeps the function verdict apart
+       from the energy window; read_energy_pj then has no value and its own
+       row fails.
+     - tests/test_whole_post.py on a sequence of another length and on one
+       with no energy window.
    * - D1
      - The tested rows 0, 5, 10 and 15 all have A3:A2 equal to A1:A0, so a
        row predecoder wired to the wrong address pair passes every whole

@@ -186,9 +186,75 @@ Unarmed wordline cut
 --------------------
 The first cut took RDONE into the lower predecode lines behind a copy of
 one upper line only. At code 0, where RDONE comes before the row wordline
-has risen, WL0 reached 0.70 V and was cut (tt). ARMED now follows WLEN
-through a copy of the row gate and driver as well, so the cut waits until
-the wordline is up.
+has risen, WL0 reached 0.70 V and was cut (tt). ARMED was then taken
+through a copy of the row gate and driver as well, but that copy's stages
+carried three to four times less load than the stages they copied, so
+ARMED still rose about 120 ps before the wordline was half up and the cut
+fell on a wordline that peaked at 84 % of VDD (next note).
+
+Armed cut that did not wait for the wordline
+--------------------------------------------
+With the light ARMED copy and no wire on the predecode lines, the cut
+landed at the same time at every code, 947 to 977 ps after CLK at tt,
+while SAE moved from 877 ps (code 0) to 1,017 ps (code 7). The wordline
+was a 120 ps pulse that peaked at 1.51 V and fell before SAE at code 7, so
+a fixed gate chain, not the replica, set how long the bitlines developed,
+and the macro's split grew by about 13 mV a code at ff where the replica
+bench gave 26 to 36 mV. Fix, in three steps, each judged on a waveform of
+one read (scratch decks of the replica bench and of four macro reads with
+the extracted slice, tt, ss and ff):
+
+1. The predecode lines, CUT and ARMED carry their estimated wire (50 ohm
+   and 15 fF a line). This alone put the wordline's rise 75 ps later at tt,
+   after SAE at codes 0 to 3.
+2. A half-scale dummy of the whole row (upper line, row gate, driver and a
+   folded wordline with 16 access gates) as ARMED tracked the wordline, but
+   the cut still needed five gates after it, so the wordline stayed up 230
+   to 450 ps after SAE. ARMED is now the far end of a dummy upper line at
+   half scale with the line's wire and three row-gate loads, two gates
+   ahead of the wordline, while the cut reaches the wordline five gates
+   after ARMED, so the wordline has reached VDD before the cut acts.
+3. The lower predecode gate is now a NOR2 with CUT, driven by a 10 um
+   inverter, which takes one gate out of the cut. A NOR2 cut fed straight
+   from a dummy row gate rose in 150 ps through its series pfets.
+
+The wordline now peaks at 100 to 103 % of VDD at every code and corner
+and falls 75 (ff) to 170 ps (ss) after SAE at the held code (scratch macro
+reads at code 4).
+
+SAE latch slow to set
+---------------------
+The SAE latch was a NOR pair whose sael output rose through two 3 um pfets
+in series, about 150 ps at tt, so RDONE reached SAE in about 290 ps while
+RDONE's cut reached the wordline in about 210 ps, and at code 7 the
+wordline fell 48 ps before SAE (replica bench, tt). The fire path is now a
+NAND2 of RDONE and clki and three inverters, 195 ps at tt; RDONE holds the
+replica bitline's clamp and so stays high for the rest of the access, so
+no latch is needed. RDONE reaches the cut through two inverters, so the
+wordline still falls after SAE at ff.
+
+Read selects off too early or too late
+--------------------------------------
+To make the margin read judge the split at SAE, the read selects now come
+from sael through a NOR3 and an inverter, in parallel with SAE's two gates.
+Driven hard (2 um NOR pull-down, 12 um pfet) RSEL crossed VDD/2 about 15 ps
+before SAE, the pass pfets were mostly off 30 ps before SAE, and the
+bitlines went on falling at 4 to 5 mV/ps while the sense inputs stood
+still: the sense inputs carried 0.3 to 0.4 of the bitline split (replica
+bench deck, tt). Driven softly (0.84 um, 8 um) RSEL crossed 35 to 45 ps
+after SAE and the latch gained 30 to 40 mV after SAE. With 1.6 um and
+16 um it crosses 1 to 7 ps after SAE at tt, ss and ff (scratch macro reads),
+and the split 40 ps after SAE is within a few mV of the split at SAE.
+
+Margin kick behind the wordline
+-------------------------------
+Once the wordline rose earlier, MRG, which rises two gates after PRE_B,
+reached the sense inputs after the wordline: PRE_B took 400 ps to rise
+through its 2 um pfets, and MRG at the last slice crawled from 50 % to full
+over another 300 ps, so the margin at SAE was 15 to 18 mV instead of about
+45 mV (scratch macro reads, tt and ff). PRE_B's pfets and the clock gate
+are now twice as wide and MRG's driver is 4 um, so the kick lands about
+190 ps before the wordline at tt.
 
 Replica bitline clamp that latched
 ----------------------------------
@@ -228,26 +294,29 @@ estimate, because at 1 um they are only 0.15 um2. The input halves stay at
 Sense inputs behind their bitlines (open)
 -----------------------------------------
 The specification's split is the bitlines', and the sense amplifier decides
-on its own inputs, which follow the bitlines through the 1.5 um read pass
-pfets. With the read selects turned off from sael, one gate before SAE, the
-whole bench with the extracted slice gave the read column's bitlines 126.6
-to 143.5 mV at SAE but the sense inputs only 44.7 (ff) to 64.3 mV (ss), and
-the search, which decides on the sense inputs, held codes 3 and 4. The
-replica bench puts the sense inputs at about two thirds of the bitline
-split when both are taken at SAE (145.1 against 77.4 mV at ff, code 3),
-because the bitline falls up to 4 mV/ps while the sense node follows it
-through the pass device's resistance. A wider pass device or a lighter
-sense node would close the gap but raise the kick at turn-off (next note),
-so the two must be sized together. The read selects now turn off from
-sae1, in the stage that raises SAE. That made it worse: the latch still
-sees its inputs, and the bitlines still developing, for a few tens of ps
-after SAE crosses VDD/2, so the search's margin reads pass at a margin
-split of -16 to -27 mV (replica bench) and the search holds a code one
-step lower. The CI run of commit 97ac7ba gives the sense inputs 33.5 (ff)
-to 69.3 mV (sf) at the lowest and the bitlines 89.7 to 142.0 mV. What is
-left to try: isolate the sense inputs a fixed interval before SAE, so the
-margin read is honest, and close the RC lag with a wider pass device and
-a compensating dummy against its turn-off kick.
+on its own inputs, which follow the bitlines through the read pass pfets.
+The previous cut turned the mux off from sae1, about 80 ps after SAE, so
+the latch went on integrating its inputs and the search's margin reads
+passed one code early, at a margin split of -16 to -27 mV (replica bench,
+CI run of commit 97ac7ba). This cut turns the mux off as SAE crosses VDD/2
+(read selects off too early or too late, above), so a margin read judges
+the split at SAE, and the replica bench's first passing code now passes at
+-0.9 mV at tt. The price is the ratio of the sense inputs' split to the
+bitlines': at SAE the wordline is up and the bitlines fall at 3 to 5 mV/ps,
+and the sense inputs lag them by the pass pfet's RC. With 1.5 um pass pfets
+they carried 0.25 (ss) to 0.38 (ff) of the bitline split on the macro
+(scratch macro reads at code 3), with 3 um about 0.4 (ss) to 0.55. The
+held split lies between the margin plus one and plus two code steps at the
+sense inputs, and the ratio makes that window [80 mV, 250 mV times the
+ratio] about 100 mV wide at ss, while the margin (47 to 62 mV) and the step
+(12 to 26 mV) vary by corner: ss's bitlines reach about 240 mV while ff,
+sf and fs hold 60 to 77 mV at the sense inputs (model bench's macro reads,
+doc/model_bench.csv). The replica bench also shows the honesty varying by
+corner, since the read selects and SAE do not track exactly: the first
+passing code passes at -34 mV at ff and -16 mV at fs. What is left to try:
+a pass device whose turn-off is tied to SAE itself in each slice, or a
+StrongARM with an input pair on each column so that no pass device sits
+between the bitlines and the latch.
 
 Replica bitline still swings to ground (open)
 ---------------------------------------------
@@ -264,7 +333,7 @@ clamp only at the short codes, are still to try.
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
-Four recorded attempts:
+Seven recorded attempts:
 
 1. First cut, schematic: 6.94 pJ (`signoff sim signoff/issar.toml whole
    --corner tt`). The review's estimate put about 3.3 pJ of that in timing
@@ -305,6 +374,15 @@ Four recorded attempts:
    changing (read energy is no longer judged on the read before a write,
    which paid for the write's data set-up).
 
+7. The replica-timed cut, with the extracted slice: 5.69 pJ at code 5 and
+   5.60 pJ at code 3 (same bench): control 1.82, slices 2.29 to 2.32,
+   decoder and wordlines 1.08 to 1.12, replica 0.36 to 0.40, input latches
+   0.05 pJ. The wordline now stays up through SAE and falls about 130 ps
+   after it at tt, so the bitlines run on; the predecode lines carry their
+   wire, the upper lines' drivers are twice the size, the cut has its own
+   10 um driver and the read selects drive 3 um pass pfets through 16 um
+   pfets.
+
 Cause: the control lines run across all eight slices and switch every
 cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's
 precharge restores both bitlines of both columns. What is left to try: one
@@ -312,8 +390,9 @@ precharge pulse on the selected column pair only, control drivers sized to
 the extracted loads, and the bitline swing cut by dropping the wordline
 from the SAE latch once the WLEN delay chain covers the wordline's rise (the first try
 of that cut the wordline short, see above). The row stays on the pending
-list with its best figure, 5.95 pJ on the whole bench with the extracted
-slice.
+list with its best figure, 4.77 pJ on the energy bench (4.53 to 4.92 pJ on
+the whole bench, CI run of commit 97ac7ba), both on the circuit whose
+wordline was cut before SAE.
 
 Model split below the transistors
 ---------------------------------

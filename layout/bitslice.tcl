@@ -7,7 +7,7 @@ array set size {
     access      {0.42 0.5}
     pre_pull    {0.42 0.15}
     pre_eq      {0.42 0.15}
-    read_pass   {1.5  0.15}
+    read_pass   {3.0  0.15}
     write_pass  {1.5  0.15}
     sense_pre   {0.42 0.15}
     wd_inv_n    {0.42 0.15}
@@ -32,7 +32,7 @@ array set size {
     mg_inv_p    {0.84 0.15}
     mg_nand_n   {0.42 0.15}
     mg_nand_p   {0.42 0.15}
-    mg_couple   {1.4  0.15}
+    mg_couple   {2.4  0.15}
 }
 
 # slice plan (um)

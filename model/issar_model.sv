@@ -5,7 +5,9 @@
 // delays, currents and capacitances fitted to the block benches at one
 // corner and supply; every other supply scales them by the alpha-power law.
 // The memory itself is an ideal array, and a bit reads wrong when its split,
-// less the search margin, loses to its sense amplifier's offset.
+// less the search margin, loses to its sense amplifier's offset. A search
+// read is judged on the split a little after SAE, because the latch goes on
+// integrating its inputs while it resolves.
 
 module issar_model (
     input  logic       clk,
@@ -34,6 +36,7 @@ module issar_model (
     real tau_sense;        // sense amplifier's regeneration time constant
     real split_ref;        // reference split of d_sense (mV)
     real margin_mv;        // search margin at the sense inputs
+    real t_decide;         // SAE to the split that a margin read is judged on
 
     // part under test
     real vdd = 1.8;
@@ -81,10 +84,11 @@ module issar_model (
             else if (name == "tau_sense")  tau_sense = value;
             else if (name == "split_ref")  split_ref = value;
             else if (name == "margin_mv")  margin_mv = value;
+            else if (name == "t_decide")   t_decide = value;
             else $fatal(1, "issar_model: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (seen != 15) $fatal(1, "issar_model: %0d of 15 parameters in %s", seen, path);
+        if (seen != 16) $fatal(1, "issar_model: %0d of 16 parameters in %s", seen, path);
     endtask
 
     // alpha-power law: a gate delay goes as C V / I, and I as (V - Vt)^alpha
@@ -126,6 +130,11 @@ module issar_model (
         return access_at(sae_ns(code, supply), supply);
     endfunction
 
+    // the split that a margin read at this code is judged on
+    function automatic real decision_split_mv(input int code, input real supply);
+        return split_at(sae_ns(code, supply) + t_decide * delay_scale(supply, vt_gate), supply);
+    endfunction
+
     // The sense amplifier sees the stored bit's split, pushed back by the
     // margin against the expected bit (D) on a search read, plus its offset.
     function automatic logic bit_read(input logic stored, input logic expected, input real split,
@@ -142,7 +151,7 @@ module issar_model (
             memory[addr] <= din;
         end else if (ce) begin
             real split;
-            split = split_mv(trim, vdd);
+            split = margin ? decision_split_mv(trim, vdd) : split_mv(trim, vdd);
             for (int bit_index = 0; bit_index < 8; bit_index++)
                 read_word[bit_index] = bit_read(memory[addr][bit_index], din[bit_index],
                                                 split * cell_scale[bit_index], offset_mv[bit_index], margin);

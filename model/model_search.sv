@@ -37,8 +37,9 @@ module model_search;
         wait (done);
         #1;
         for (int code = 0; code < 8; code++)
-            $display("code %0d split_mv %0.3f access_ns %0.4f sae_ns %0.4f", code,
-                     macro.split_mv(code, vdd), macro.access_ns(code, vdd), macro.sae_ns(code, vdd));
+            $display("code %0d split_mv %0.3f access_ns %0.4f sae_ns %0.4f decision_mv %0.3f", code,
+                     macro.split_mv(code, vdd), macro.access_ns(code, vdd), macro.sae_ns(code, vdd),
+                     macro.decision_split_mv(code, vdd));
         $display("held_code %0d", trim);
         $display("search_fail %0d", fail);
         $finish;

@@ -5,17 +5,36 @@ import pathlib
 
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "spice" / "row_decoder.spice"
 
-# predecoders: (prefix, high bit, low bit, gate input)
-PREDECODERS = [("LOWER", 1, 0, "CUT_B"), ("UPPER", 3, 2, "WLEN")]
+# predecoders: (prefix, high bit, low bit)
+PREDECODERS = [("LOWER", 1, 0), ("UPPER", 3, 2)]
 
 ROWS = 16
 
-# predecode gate and its line driver, for four row NAND2 inputs and the wire;
-# the lower lines carry the cut, so their gate input pfet and line nfet are
-# wider for a quick fall
-PREDECODE_NAND = {"UPPER": (1.0, 0.84), "LOWER": (1.0, [3.0, 0.84, 0.84])}
-PREDECODE_LINE = {"UPPER": (1.0, 2.0), "LOWER": (3.0, 2.0)}
+# Predecode gates and line drivers, for four row NAND2 inputs and the wire.
+# An upper line is NAND3(WLEN, A3, A2) and an inverter. A lower line is
+# NAND2(A1, A0) and NOR2(CUT, .), whose CUT nfet is wide for a quick fall.
+UPPER_NAND = (1.0, 0.84)
+UPPER_LINE = (2.0, 4.0)
+LOWER_NAND = (0.6, 0.84)
+LOWER_LINE = ([4.0, 1.0], 3.0)
 CUT_NAND = (2.0, 2.0)
+RDONE_INVERTER = (0.84, 1.68)
+RDONE_DRIVER = (2.0, 4.0)
+CUT_DRIVER = (3.0, 10.0)
+
+# Estimated wires, (ohm, farad). A predecode line runs the decoder's 16 rows
+# at the 2.7 um row pitch beside seven other lines, about 45 um of metal1 and
+# its hop from the predecoder. CUT runs along the four lower predecode gates.
+PREDECODE_WIRE = (50, 15e-15)
+CUT_WIRE = (10, 4e-15)
+
+# ARMED is a dummy upper predecode line at half scale: half the gate widths,
+# two of the four row NAND2 inputs as its load, and half the line's
+# capacitance on twice its resistance, so it keeps the fanout and RC of the
+# upper line that it copies and rises with the addressed upper line.
+DUMMY_UPPER_NAND = (0.5, 0.42)
+DUMMY_UPPER_LINE = (1.0, 2.0)
+DUMMY_LOADS = 3
 
 # row gate and wordline driver chain, (nfet w, pfet w); the rising WL edge is the timed one
 ROW_NAND = (1.26, [2.0, 3.0])
@@ -28,6 +47,21 @@ def device(name, drain, gate, source, kind, width):
     perimeter = round(2 * (width + 0.29), 2)
     return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 "
             f"w={width:g} l={length:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def wire(name, near, far, resistance, capacitance):
+    """A pi section: half the capacitance at each end of the resistance."""
+    half = f"{capacitance / 2 * 1e15:g}f"
+    return [f"R{name} {near} {far} {resistance:g}", f"C{name}A {near} VSS {half}", f"C{name}B {far} VSS {half}"]
+
+
+def nor(name, output, inputs, nfet, pfet):
+    """Series pfets, the first input's nearest the output; nfets as a list or one width."""
+    nfets = nfet if isinstance(nfet, list) else [nfet] * len(inputs)
+    nodes = [output] + [f"{output}_S{i}" for i in range(1, len(inputs))] + ["VDD"]
+    lines = [device(f"{name}P{i}", nodes[i], data, nodes[i + 1], "pfet", pfet) for i, data in enumerate(inputs)]
+    lines += [device(f"{name}N{i}", output, data, "VSS", "nfet", width) for i, (data, width) in enumerate(zip(inputs, nfets))]
+    return lines
 
 
 def inverter(name, output, data, nfet, pfet):
@@ -56,23 +90,40 @@ def netlist():
         lines += inverter(f"A{bit}T", f"A{bit}_T", f"A{bit}_B", 0.42, 0.84)
 
     lines += ["",
-              "* Wordline cut. RDONE cuts the lower lines, so the wordline falls about one",
-              "* gate after SAE rises. ARMED follows WLEN through a copy of an upper line",
-              "* and of a row gate and driver, so the cut never acts before the addressed",
-              "* wordline has risen; at code 0 an unarmed cut left a 0.7 V runt.",
-              *nand("ARM", "ARM1_B", ["WLEN", "VDD", "VDD"], *PREDECODE_NAND["UPPER"]),
-              *inverter("ARM1", "ARM1", "ARM1_B", *PREDECODE_LINE["UPPER"]),
-              *nand("ARM2", "ARM2_B", ["ARM1", "VDD"], ROW_NAND[0], ROW_NAND[1][0]),
-              *inverter("ARM3", "ARMED", "ARM2_B", 1.0, 2.0),
-              *nand("CUT", "CUT_B", ["RDONE", "ARMED"], *CUT_NAND)]
+              "* Wordline cut. CUT pulls the lower lines down once RDONE and ARMED are",
+              "* both up. ARMED, a dummy upper line fed from WLEN, rises with the",
+              "* addressed upper line, and the wordline follows that line through two",
+              "* gates while the cut takes five (CUT_B, CUT, the lower NOR2, the row",
+              "* NAND2 and the driver), so the wordline is at VDD before the cut acts.",
+              "* RDONE comes through two inverters, so that at the long codes, where it",
+              "* is last, the wordline falls soon after SAE rises.",
+              *nand("DU", "DUPPER_B", ["WLEN", "VDD", "VDD"], *DUMMY_UPPER_NAND),
+              *inverter("DU", "DUPPER_D", "DUPPER_B", *DUMMY_UPPER_LINE),
+              *wire("DU", "DUPPER_D", "ARMED", PREDECODE_WIRE[0] * 2, PREDECODE_WIRE[1] / 2),
+              "* row NAND2 inputs as its load, held off by VSS: two copy the upper",
+              "* line's fanout, the third keeps the copy from leading the line",
+              *[line for index in range(DUMMY_LOADS)
+                for line in nand(f"DL{index}", f"DLOAD{index}_B", ["ARMED", "VSS"], *ROW_NAND)],
+              *inverter("RD1", "RDONE_B", "RDONE", *RDONE_INVERTER),
+              *inverter("RD2", "RDONE_D", "RDONE_B", *RDONE_DRIVER),
+              *nand("CUT", "CUT_B", ["ARMED", "RDONE_D"], *CUT_NAND),
+              *inverter("CUT", "CUT_D", "CUT_B", *CUT_DRIVER),
+              *wire("CUT", "CUT_D", "CUT", *CUT_WIRE)]
 
-    for prefix, high, low, gate in PREDECODERS:
-        lines += ["", f"* {prefix.lower()} predecoder on A{high}:A{low}, gated by {gate}: NAND3, then an inverter",
-                  "* for four row NAND2 inputs and the wire along the rows (about 25 fF)"]
+    for prefix, high, low in PREDECODERS:
+        upper = prefix == "UPPER"
+        lines += ["", f"* {prefix.lower()} predecoder on A{high}:A{low}: "
+                  + ("NAND3 with WLEN, then an inverter" if upper else "NAND2, then NOR2 with CUT"),
+                  "* for four row NAND2 inputs and the wire along the rows"]
         for code in range(4):
-            inputs = [gate, f"A{high}_{'T' if code & 2 else 'B'}", f"A{low}_{'T' if code & 1 else 'B'}"]
-            lines += nand(f"{prefix}{code}", f"{prefix}{code}_B", inputs, *PREDECODE_NAND[prefix])
-            lines += inverter(f"{prefix}{code}", f"{prefix}{code}", f"{prefix}{code}_B", *PREDECODE_LINE[prefix])
+            address = [f"A{high}_{'T' if code & 2 else 'B'}", f"A{low}_{'T' if code & 1 else 'B'}"]
+            if upper:
+                lines += nand(f"{prefix}{code}", f"{prefix}{code}_B", ["WLEN"] + address, *UPPER_NAND)
+                lines += inverter(f"{prefix}{code}", f"{prefix}{code}_D", f"{prefix}{code}_B", *UPPER_LINE)
+            else:
+                lines += nand(f"{prefix}{code}", f"{prefix}{code}_B", address, *LOWER_NAND)
+                lines += nor(f"{prefix}{code}L", f"{prefix}{code}_D", ["CUT", f"{prefix}{code}_B"], *LOWER_LINE)
+            lines += wire(f"{prefix}{code}", f"{prefix}{code}_D", f"{prefix}{code}", *PREDECODE_WIRE)
 
     lines += ["",
               "* Row gate and driver. The NAND2 takes the upper line nearest its output,",

@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ["held_code", "access_ns", "split_mv", "transistor_access_ns", "transistor_split_mv",
-           "access_error_pct", "margin_mv", "step_mv"]
+           "access_error_pct", "split_error_pct", "margin_mv", "step_mv", "t_decide_ns", "transistor_held_code"]
 
 
 def main(corners):

@@ -17,8 +17,9 @@ XMB2P kickb MRG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * Couplers: an nfet with source and drain on the sense node and its gate on
 * the kick node stays out of inversion, so only its gate overlap couples, about
-* 0.5 fF per um. 1.4 um on some 28 fF of sense node and bitline gives a margin
-* near 45 mV at 1.8 V.
-XMCA SBL kick SBL VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4
-XMCB SBLB kickb SBLB VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4
+* 0.5 fF per um. The kick lands while the mux is on, so it spreads over the
+* sense node and the bitline; 2.4 um gives about 47 (ss) to 60 mV (ff) at the
+* sense inputs, judged at SAE now that the mux turns off there.
+XMCA SBL kick SBL VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMCB SBLB kickb SBLB VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.4 ps=5.4
 .ends

@@ -62,8 +62,8 @@ XMD14 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XMD15 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * Trim loads: TRIM0, 1 and 2 add one, two and four loads of about two thirds
-* of a row bitline to RBL, so the split grows by the same step at every code,
-* about 45 mV at tt at the sense inputs. Each load is a MIM capacitor
+* of a row bitline to RBL, so the split grows by about the same step at every
+* code, about 25 mV at tt at the sense inputs of the macro. Each load is a MIM capacitor
 * whose bottom plate is grounded by an nfet when its bit is set and tied to RBL
 * by a pfet when it is clear, so an unused load carries no charge and no switch
 * junction sits on RBL. Each nfet keeps its RC under 8 ps.
@@ -82,7 +82,7 @@ XMT2N bp2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=
 XMT2P bp2 TRIM2 RBL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * Detector: skewed to trip near 1.1 V at 1.8 V, so that RDONE, which drives
-* the SAE latch, the wordline stop and the row decoder's cut (about 20 fF),
+* the fire gate, the wordline stop, the clamp and the row decoder's cut (about 20 fF),
 * rises before RBL reaches ground at code 0, where it falls about 16 mV/ps.
 XMDETN RDONE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8
 XMDETP RDONE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6

@@ -179,6 +179,7 @@ d_sense 0.5
 tau_sense 0.01
 split_ref 100
 margin_mv 50
+t_decide 0
 """
 
 

@@ -36,16 +36,21 @@ On a read, precharge turns off and the replica wordline rises ahead of the
 selected row wordline. WLEN opens the upper predecode lines, so the row
 wordline rises through its upper line and row NAND2. Nine replica cells
 pull the replica bitline down. When it crosses the detector threshold,
-RDONE sets the SAE latch, drops the replica wordline in one gate and clamps
-the replica bitline, and closes the lower predecode lines, so the row
-wordline falls soon after SAE rises. That cut waits for ARMED, a copy of
-the wordline's own rise, so it can never act before the wordline is up. The
-read mux turns off as SAE rises, the eight StrongARM sense amplifiers fire,
-and each output latch holds Q until the next read. Two small pfets on PRE_B
-hold the sense inputs at VDD through precharge, so a write, which turns the
-read mux off in precharge, leaves them at VDD. On a write the cross-coupled
-write driver drives the selected column while CLK is high, SAE stays low
-and Q keeps the last read. A cycle with CE low does nothing.
+RDONE fires SAE through a NAND2 with the internal clock and three
+inverters, drops the replica wordline in one gate and clamps the replica
+bitline, which keeps RDONE high for the rest of the access. Two inverters
+later RDONE raises CUT, which pulls the lower predecode lines down, so the
+row wordline falls a few gates after SAE rises. CUT also waits for ARMED,
+a half-scale dummy upper line that rises with the addressed upper line, and
+the cut reaches the wordline five gates after ARMED while the wordline is
+two gates behind it, so the wordline is at VDD before any cut acts. The
+read selects turn the read mux off as SAE crosses VDD/2, so the latch
+decides on the split at SAE, the eight StrongARM sense amplifiers fire,
+and each output latch holds Q until the next read. Two small pfets on
+PRE_B hold the sense inputs at VDD through precharge, so a write, which
+turns the read mux off in precharge, leaves them at VDD. On a write the
+cross-coupled write driver drives the selected column while CLK is high,
+SAE stays low and Q keeps the last read. A cycle with CE low does nothing.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -55,7 +60,7 @@ and Q keeps the last read. A cycle with CE low does nothing.
 | A0 to A4 | in | A0 to A3 row, A4 column |
 | D0 to D7 | in | write data; on a margin read, the expected word |
 | TRIM0 to TRIM2 | in | replica code, static, 0 is the shortest delay |
-| MARGIN | in | 1 on the trim search's reads: each bit reads against about 35 to 47 mV |
+| MARGIN | in | 1 on the trim search's reads: each bit reads against about 47 to 60 mV at SAE |
 | Q0 to Q7 | out | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -258,8 +263,9 @@ trim code, with the search margin and each bit's offset. Its equations:
 |---|---|
 | clock to SAE | (d_rwl + d_fire) g(V) + (tau_rbl + code tau_trim) c(V) |
 | split at SAE | split_rate s(V) (t_SAE - (d_wl + d_develop) g(V)) |
+| split a margin read is judged on | the same at t_SAE + t_decide g(V) |
 | clock to Q | t_SAE + (d_sense + tau_sense ln(split_ref / split)) g(V) |
-| a bit reads right | +-split, less the margin against D on a search read, plus its offset, has the stored bit's sign |
+| a bit reads right | +-split (on a search read, the judged split), less the margin against D on a search read, plus its offset, has the stored bit's sign |
 
 Here g(V) = (V / V_fit) ((V_fit - vt_gate) / (V - vt_gate))^1.3 is the
 alpha-power law's delay scale of the logic, c(V) the same with vt_cell for
@@ -276,39 +282,49 @@ from four decks that include only the blocks they need:
 |---|---|---|
 | benches/model_ports.sp | extracted slice with 32 cores, 1 MHz AC on each control port | each port's capacitance, for the loads of the next deck |
 | benches/model_control.sp | timing control, row decoder and replica column with the slices' port loads on RC wires, codes 0 to 7, at VDD and VDD - 0.15 V | d_rwl, tau_rbl, tau_trim, d_fire, d_wl, vt_gate, vt_cell |
-| benches/model_slice.sp | extracted slice, SAE at two delays, then both with MRG | split_rate, d_develop, d_sense, tau_sense, margin_mv |
-| benches/model_read.sp | the whole macro, two reads (0xFF, 0x00) at the code that the search holds on the model | transistor access and split |
+| benches/model_slice.sp | extracted slice, SAE at two delays, then both with MRG | d_sense, tau_sense, split_ref, margin_mv |
+| benches/model_read.sp | the whole macro in one transient: plain reads of 0xFF and 0x00 at codes 1, 4 and 7, then margin reads as the search makes them until a failing code sits next to a passing one | split_rate and d_develop (a line through the macro's mean split at the sense inputs against the model's own t_SAE), t_decide, the macro's own held code |
 
-It then runs rtl/trim_search.sv on the model in Icarus at the corner's
-supply, reads the macro on transistors at the held code, and prints
-model.access_error_pct against the locked 15 % (row model_agreement);
-project row model_read_function fails the bench's macro reads on any wrong
-bit, so the agreement is never taken against a bad read. The fit and the
-search alone form a second command bench, model_fit (`python3
-benches/model_bench.py fit`, about 1 minute of CPU a corner), which prints
-the model's split at its held code for project row model_split (80 to 250
-mV). The planted fault that unwires six replica cells fails model_split,
-so it reruns only model_fit at each corner and not the macro deck.
+t_decide is chosen so that the model passes the same first code as the
+macro's margin reads: if the macro first passes at code p, t_decide lies
+between the time after SAE at which the model's split at code p reaches
+the margin and that at code p - 1, and the bench takes the middle. The
+model then runs rtl/trim_search.sv in Icarus at the corner's supply,
+reads the macro on transistors at the held code in a second deck, and
+prints model.access_error_pct against the locked 15 % (row
+model_agreement); project row model_read_function fails those macro
+reads on any wrong bit. The fit and the search alone form a second command
+bench, model_fit (`python3 benches/model_bench.py fit`), which prints the
+model's split at its held code for project row model_split (80 to 250 mV)
+and split_error_pct, its distance from the macro's split at that code
+(interpolated between the fit's read codes), for project row
+model_split_agreement (at most 15 %). The planted fault that unwires eight
+of the nine replica cells fails model_split (763.8 mV at tt in a scratch
+run of the patched copy), so it reruns only model_fit at each corner.
 `make model-params` writes the fitted parameters into model/params and the
-figures into doc/model_bench.csv:
+figures into doc/model_bench.csv (schematic control and replica, extracted
+slice; runs of `signoff sim -j 1 signoff/issar.toml model --corner C` on
+this commit's circuit):
 
-| Corner | held code (model) | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) |
-|---|---|---|---|---|---|---|
-| tt | 4 | 1.549 | 1.626 | 4.74 % | 91.6 | 73.9 |
-| ss | 4 | 2.383 | 2.483 | 4.03 % | 83.4 | 50.2 |
-| ff | 5 | 1.173 | 1.227 | 4.39 % | 98.8 | 77.4 |
-| sf | 5 | 1.986 | 2.071 | 4.14 % | 91.7 | 55.3 |
-| fs | 3 | 1.968 | 2.076 | 5.18 % | 63.5 | 40.1 |
+| Corner | held code, model / macro | access, model (ns) | access, transistors (ns) | error | split, model (mV) | split, transistors (mV) | split error | margin (mV) | step (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 / 5 | 1.441 | 1.513 | 4.75 % | 85.4 | 83.7 | 2.1 % | 55.4 | 23.6 |
+| ss | 4 / 4 | 2.221 | 2.330 | 4.69 % | 106.3 | 97.2 | 9.4 % | 48.4 | 32.6 |
+| ff | 6 / 6 | 1.104 | 1.158 | 4.65 % | 92.2 | 92.5 | 0.3 % | 62.2 | 16.1 |
+| sf | 5 / 6 | 1.853 | 1.936 | 4.27 % | 77.1 | 68.9 | 12.0 % | 52.7 | 20.1 |
+| fs | 4 / 4 | 1.845 | 1.953 | 5.50 % | 78.6 | 79.3 | 0.9 % | 47.7 | 19.1 |
 
-The transistor split is that of the two reads of the model bench's macro
-deck at the model's code, the mean over the 16 bit reads at the sense
-inputs. The model reads 4.0 to 5.2 % fast, so model_agreement is met with
-room. Its split runs 17 to 36 mV above the transistors', because the
-model's search passes a code only when the split clears the margin, while
-the transistors' margin reads pass about one step early (Trim, above). At
-fs the model's own margin (35.3 mV) plus one step (26.8 mV) is under 80
-mV, so model_split misses there (signoff/pending). The fit bench takes
-about 1 minute of CPU a corner and the full bench about 3.
+The transistor split is the mean over the 16 bit reads at the sense inputs
+of the second deck's two reads at the model's code. The model holds the
+macro's code at three corners and one code below it at tt and sf, and its
+split agrees with the macro's within 12 %. The held split lies between the
+margin plus one and plus two steps, and at sf and fs that is just under
+80 mV, so model_split misses there (signoff/pending). At sf the fit deck's
+plain read at code 1 returns two wrong bits, since code 1 leaves almost no
+split there; those reads only feed the fit. model_fit takes about 4.5 to 5
+minutes of CPU a corner and model about 5.5 to 6 (310 to 365 s in these
+runs), most of it in the macro's reads (about 17 s to expand the macro,
+then about 19 s a read).
 
 `make model-mc` is the Monte Carlo of the search on the model, and `make
 plots` draws the datasheet's curves; both are described in
@@ -343,7 +359,8 @@ search's registers run on its falling edge, as in the whole bench.
 The bitslice is drawn by layout/bitslice.tcl, a Magic script that places
 the kit's generated devices and wires them; `make layout` writes
 build/layout/bitslice.gds in about 3 s. The slice is 12.0 um wide and
-90.5 um tall (1085 um2). Its four bitlines run in metal2 over the 16 rows
+92.0 um tall (1103 um2), 1.5 um taller than before the read pass pfets
+went from 1.5 to 3 um and the couplers from 1.4 to 2.4 um. Its four bitlines run in metal2 over the 16 rows
 at a 2.7 um pitch, each carrying its 16 access devices, and a VSS line runs
 between the two columns and along the left edge, so that no bitline has a
 neighbour of another column or slice. The cores stay schematic and connect
@@ -370,17 +387,19 @@ with its two couplers one each side of the input quad. A coupler has its
 source and drain on one net, and LVS keeps it as a device on both sides.
 
 Coupling of each control net to SBL and to SBLB in the extraction
-(`signoff extract signoff/bitslice.toml bitslice`, summed capacitors), before
-and after the redraw:
+(`signoff extract signoff/bitslice.toml bitslice`, summed capacitors),
+before the symmetric redraw, after it, and with this commit's 3 um read
+pass pfets and 2.4 um couplers:
 
-| Net | before, SBL / SBLB (fF) | after, SBL / SBLB (fF) |
-|---|---|---|
-| RSEL1_B | 0.706 / 0.425 | 0.059 / 0.059 |
-| RSEL0_B | 0.296 / 0.170 | 0.061 / 0.053 |
-| SAE | 0.668 / 0.551 | 0.065 / 0.054 |
-| StrongARM tail | 0.424 / 0.305 | 0.179 / 0.176 |
-| own-side drain (DA, DB) | 0.125 / 0.327 | 0.151 / 0.150 |
-| wire total | 7.97 / 7.98 | 5.69 / 5.40 |
+| Net | before, SBL / SBLB (fF) | after, SBL / SBLB (fF) | now, SBL / SBLB (fF) |
+|---|---|---|---|
+| RSEL1_B | 0.706 / 0.425 | 0.059 / 0.059 | 0.090 / 0.092 |
+| RSEL0_B | 0.296 / 0.170 | 0.061 / 0.053 | 0.081 / 0.073 |
+| SAE | 0.668 / 0.551 | 0.065 / 0.054 | 0.096 / 0.084 |
+| StrongARM tail | 0.424 / 0.305 | 0.179 / 0.176 | 0.184 / 0.181 |
+| own-side drain (DA, DB) | 0.125 / 0.327 | 0.151 / 0.150 | 0.152 / 0.151 |
+| the other column's far bitline (BLB0 to SBL, BL1 to SBLB) | | | 0.162 / 0.157 |
+| wire total | 7.97 / 7.98 | 5.69 / 5.40 | 6.96 / 6.71 |
 
 `signoff run signoff/bitslice.toml` signs the slice off: the kit's KLayout
 deck and Magic's full rules, LVS, capacitance extraction, the locked row
@@ -433,7 +452,7 @@ built yet.
 | `make logic-bench` | the trim search around the model at the five corners' parameters, self-checking |
 | `make model-params` | the model bench at the five corners, into model/params and doc/model_bench.csv, outside CI |
 | `make model-mc` | the Monte Carlo of the search on the model, 1,000 parts a corner, into doc/model_mc.csv, outside CI |
-| `make trim-conditions` | code 5 read on the macro at tt and at the tt process's supply and temperature extremes (benches/offline.toml held_code_read), outside CI |
+| `make trim-conditions` | code 3 read on the macro at tt and at the tt process's supply and temperature extremes (benches/offline.toml held_code_read), outside CI |
 | `make plots` | the datasheet's plots in doc/, from the committed model parameters and results |
 | `make logic-reset` | the trim search's reset test in Icarus, which counts unknown outputs after reset |
 | `make logic-flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
