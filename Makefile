@@ -83,7 +83,7 @@ model-params: layout
 	done
 	$(PYTHON) scripts/model_table.py $(MODEL_CORNERS) > doc/model_bench.csv
 
-# Code 3, the code that the search holds at tt, read on the macro at tt and
+# Code 4, the code that the search holds at tt, read on the macro at tt and
 # at the tt process's supply and temperature extremes, outside CI
 HOLD_CORNERS = tt tt_cold tt_hot tt_low tt_high
 trim-conditions: layout

@@ -214,13 +214,17 @@ def neighbour(accesses, index, step):
     return None
 
 
-def sequence_reads(path):
-    """Number of test reads in the sequencer's step list, which must agree with its TEST_READS."""
+def text_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}")
+
+
+def sequence_reads(path):
+    """Number of test reads in the sequencer's step list, which must agree with its TEST_READS."""
+    lines = text_lines(path)
 
     parameters = {}
     writes = {}
@@ -255,11 +259,7 @@ def sequence_reads(path):
 
 def run_usage(path):
     """Time points and CPU time from the rusage lines in the deck's log."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}")
+    lines = text_lines(path)
 
     usage = {}
     for name, (label, kind, _) in USAGE.items():

@@ -300,7 +300,12 @@ from the review of the wordline cut and the held split.
        to 7, at least 0 ps) and whole_wordline_peak and
        whole_wordline_after_sae on every read of the whole bench, at every
        corner; the replica bench at the ff, -40 C, 1.98 V crossing
-       (make crossings).
+       (make crossings). Replica bench on commit 666de8a: the peak is 101.1
+       to 104.0 % at every code and corner and the crossing, and from code 2
+       or 3 up the wordline falls 84 to 191 ps after SAE; at codes 1 and 2
+       at tt, ff, sf and the crossing SAE still fires 1 to 36 ps before the
+       wordline reaches 0.9 VDD. Still open (pending, wordline_after_sae;
+       design failures, wordline behind SAE at the lowest codes).
    * - R26
      - The margin read passed on the latch's late inputs: the read selects
        reached VDD - 0.5 V 81 ps after SAE and a margin read at code 2 passed
@@ -315,7 +320,11 @@ from the review of the wordline cut and the held split.
      - The replica bench's first_pass_margin_split_mv (the margin read's
        split at SAE at the first passing code) and the whole bench's split at
        both nodes at every corner (bitline_split), and at the ff cold
-       crossing.
+       crossing. Replica bench on commit 666de8a: the first passing code
+       passes at -0.9 mV at tt, -6.0 at sf and +19.5 at ss, but at -33.9 at
+       ff and -16.1 at fs, where the read selects trail SAE. Still open
+       (pending, bitline_split; design failures, sense inputs behind their
+       bitlines).
    * - R27
      - The model's search held code 5 at ff where the macro's held 2; the
        model's split at its held code was 24 to 66 % off the macro's read at
@@ -327,7 +336,10 @@ from the review of the wordline cut and the held split.
        passing code.
      - Project row model_split_agreement (model_fit.split_error_pct at most
        15 %) beside model_split, at every corner, and the planted fault
-       replica_cells_unwired on model_split.
+       replica_cells_unwired on model_split. Model bench on commit 666de8a:
+       the model holds the macro's code at ss, ff and fs and one code below
+       it at tt and sf, and its split is within 0.3 to 12.0 % of the
+       macro's; model_split misses at sf and fs (77.1 and 78.6 mV).
    * - R28
      - The predecode lines, CUT_B and ARMED carried no wire load.
      - Serious
@@ -341,8 +353,10 @@ from the review of the wordline cut and the held split.
      - The whole bench runs rusage all and prints its accepted and rejected
        time points and its CPU time; the levers are the next piece of work.
      - whole.time_points, whole.rejected_points and whole.cpu_s at every
-       corner, and .ci/run's time, in the README (run time). Still open
-       (pending, whole bench CPU).
+       corner, and .ci/run's time, in the README (run time): 13,247 to
+       16,885 accepted points and 3,754 to 4,664 s a corner, and 475
+       minutes of CPU for .ci/run, in the CI run of commit 666de8a. Still
+       open (pending, whole bench CPU).
    * - R30
      - Half of the over-VDD excursion comes from PRE_B's release.
      - Minor

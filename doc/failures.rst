@@ -209,8 +209,8 @@ the extracted slice, tt, ss and ff):
    after SAE at codes 0 to 3.
 2. A half-scale dummy of the whole row (upper line, row gate, driver and a
    folded wordline with 16 access gates) as ARMED tracked the wordline, but
-   the cut still needed five gates after it, so the wordline stayed up 230
-   to 450 ps after SAE. ARMED is now the far end of a dummy upper line at
+   the cut still needed five gates after it, so the wordline stayed up 130
+   to 460 ps after SAE. ARMED is now the far end of a dummy upper line at
    half scale with the line's wire and three row-gate loads, two gates
    ahead of the wordline, while the cut reaches the wordline five gates
    after ARMED, so the wordline has reached VDD before the cut acts.
@@ -218,9 +218,23 @@ the extracted slice, tt, ss and ff):
    inverter, which takes one gate out of the cut. A NOR2 cut fed straight
    from a dummy row gate rose in 150 ps through its series pfets.
 
-The wordline now peaks at 100 to 103 % of VDD at every code and corner
-and falls 75 (ff) to 170 ps (ss) after SAE at the held code (scratch macro
-reads at code 4).
+The wordline now peaks at 101 to 104 % of VDD at every code and corner
+and, from code 2 or 3 up, falls 84 (ff, -40 C) to 191 ps (ss) after SAE
+(replica bench, this commit; the next note covers codes 1 and 2).
+
+Wordline behind SAE at the lowest codes (open)
+----------------------------------------------
+With the wordline 25 ps earlier against the replica than now, code 0's
+development left 46 to 61 mV at the sense inputs and its margin reads
+passed at tt, ss, ff and fs (replica bench, trim_code0_fails). With the
+upper predecode gates and WLEN's driver back at their former sizes, code 0
+fails everywhere, but at codes 1 and 2 SAE now fires before the wordline
+has risen through 0.9 VDD: by 1 ps at tt, 13 ps at ff, 36 ps at sf and
+18 ps at ff, -40 C, 1.98 V (code 1). The row NAND2 pulls the driver's input
+down through two nfets, so at sf, with slow nfets, the wordline rises over
+about 300 ps and trails the replica. What is left to try: a row gate whose
+pull-down is wider for the wordline's rise, or a lead that tracks the row
+gate's nfets as the dummy line tracks the upper line.
 
 SAE latch slow to set
 ---------------------
@@ -254,7 +268,7 @@ through its 2 um pfets, and MRG at the last slice crawled from 50 % to full
 over another 300 ps, so the margin at SAE was 15 to 18 mV instead of about
 45 mV (scratch macro reads, tt and ff). PRE_B's pfets and the clock gate
 are now twice as wide and MRG's driver is 4 um, so the kick lands about
-190 ps before the wordline at tt.
+200 ps before the wordline at tt.
 
 Replica bitline clamp that latched
 ----------------------------------
@@ -330,6 +344,19 @@ contrast, now stop 0.22 to 0.25 V below VDD at ff, with WL0 falling 31 to
 32 ps after SAE. A stop that acts before the detector's full swing, and a
 clamp only at the short codes, are still to try.
 
+Replica bitline below ground on the search's code 0 reads (open)
+----------------------------------------------------------------
+The whole bench with the extracted slice takes the replica bitline to
+-104.6 mV at tt and -118.7 mV at ff on the search's reads at code 0, where
+it falls fastest, against -81.6 mV at worst before this cut (CI run of
+commit 666de8a). RDONE now also drives the fire NAND2 and the cut's two
+inverters, so the detector trips later and the replica wordline's stop and
+the clamp, one gate after RDONE, arrive with the bitline closer to ground.
+The replica bench's own lowest point stays above -80 mV, because its RDONE
+carries a lighter load. What is left to try: the stop taken from the
+detector's own output before RDONE's load, or a buffer between the
+detector and RDONE's other loads.
+
 Read energy over its limit (open)
 ---------------------------------
 The specification holds read energy at 4 pJ at tt on the whole circuit.
@@ -374,14 +401,14 @@ Seven recorded attempts:
    changing (read energy is no longer judged on the read before a write,
    which paid for the write's data set-up).
 
-7. The replica-timed cut, with the extracted slice: 5.69 pJ at code 5 and
-   5.60 pJ at code 3 (same bench): control 1.82, slices 2.29 to 2.32,
-   decoder and wordlines 1.08 to 1.12, replica 0.36 to 0.40, input latches
-   0.05 pJ. The wordline now stays up through SAE and falls about 130 ps
-   after it at tt, so the bitlines run on; the predecode lines carry their
-   wire, the upper lines' drivers are twice the size, the cut has its own
-   10 um driver and the read selects drive 3 um pass pfets through 16 um
-   pfets.
+7. The replica-timed cut, with the extracted slice: 5.55 pJ (same bench,
+   now at code 3): control 1.81, slices 2.23, decoder and wordlines 1.07,
+   replica 0.39, input latches 0.05 pJ (5.60 and 5.69 pJ on two earlier
+   steps of it). The wordline now stays up through SAE and falls about
+   130 ps after it at tt, so the bitlines run on; the predecode lines carry
+   their wire, the upper lines' drivers are twice the size, the cut has its
+   own 10 um driver and the read selects drive 3 um pass pfets through
+   16 um pfets.
 
 Cause: the control lines run across all eight slices and switch every
 cycle (PRE_B, RSEL, SAE, MRG and their drivers), and each slice's

@@ -72,10 +72,10 @@ input group at ss and ff, from the group's last pin at VDD/2 to CLK at
 VDD/2, on the macro with the extracted slice and trim code 5. A negative
 set-up means the input may still change after CLK rises, because A, D and
 WE are caught only when precharge turns off, a few gates after the clock.
-The table is from the circuit before the wordline cut and the new read
-selects, and has not been rerun on this one (signoff/pending, setup_time);
-precharge now also waits for SAE to fall, so A, D and WE are caught a
-little later than these figures assume.
+The table is from the circuit before the last two cuts and has not been
+rerun on this one (signoff/pending, setup_time); precharge now also waits
+for SAE to fall and PRE_B rises faster, so A, D and WE are caught at a
+slightly different time than these figures assume.
 
 | Input | Change tested | ss | ff |
 |---|---|---|---|
@@ -90,69 +90,75 @@ The runs took 2,737 s (ss) and 2,597 s (ff) of CPU.
 
 The replica wordline is driven from the internal clock, and the row
 wordline's enable WLEN goes through a gate-for-gate copy of the fire path
-(detector, SAE latch, SAE driver, the last three at a third of the width
-for WLEN's lighter load) behind two minimum inverters; the row wordline's
-own path through the upper predecode line and the row NAND2 is two gates
-longer than the replica's. The replica bitline carries nine cells, the
-seven dummy drains of its column and a wire equal to the extracted
-bitline's. TRIM0, TRIM1 and TRIM2 add one, two and four loads of about two
-thirds of a row bitline to it (MIM capacitors grounded at their bottom
-plate by an nfet when the bit is set, tied to the replica bitline when it
-is clear), so every code adds about the same split, 35 to 50 mV at the
-sense inputs. The detector is skewed to trip near 1.1 V at 1.8 V, and RDONE
-drops the replica wordline in one gate and clamps the replica bitline to
-VSS for the rest of the access.
+(detector, fire NAND2, sael, sae1 and SAE driver, the last three at a third
+of the width for WLEN's lighter load); the row wordline's own path through
+the upper predecode line and the row NAND2 is two gates longer than the
+replica's. The replica bitline carries nine cells, the seven dummy drains
+of its column and a wire equal to the extracted bitline's. TRIM0, TRIM1
+and TRIM2 add one, two and four loads of about two thirds of a row bitline
+to it (MIM capacitors grounded at their bottom plate by an nfet when the
+bit is set, tied to the replica bitline when it is clear), so every code
+adds about the same delay, 20 ps at tt. The detector is skewed to trip
+near 1.1 V at 1.8 V, and RDONE drops the replica wordline in one gate and
+clamps the replica bitline to VSS for the rest of the access.
 
 The trim search runs once after reset at the part's supply and
 temperature. It writes 0xFF to row 15 and 0x00 to row 0 of column 0, then
 reads both at each code from 0 upward with MARGIN asserted and D carrying
 the expected word. In each slice the margin block then pushes the sense
-input that should stay high down by about 35 to 47 mV, so a read passes only if
-the bitline has developed more than that. The search keeps the first code at
+input that should stay high down by about 47 to 62 mV, and the read mux
+turns off as SAE crosses VDD/2, so a read passes only if the sense inputs
+have developed more than that by SAE. The search keeps the first code at
 which both reads match plus one (saturating at 7) and raises done. If no
 code passes it holds 7 and raises fail. The code is then held on TRIM, and
 MARGIN stays low, for normal use.
 
 The replica bench (`signoff sim -j 1 signoff/issar.toml replica --corner C`,
-the replica column with schematic slice parts on each side) prints each
-code's plain split at SAE, signed by the data, at the sense inputs and at
-the bitline ports, and the split of the search's margin reads (figures from
-the CI run of this commit, schematic parts):
+the replica column, the row decoder and the timing control with schematic
+slice parts on each side) prints each code's plain split at SAE, signed by
+the data, at the sense inputs and at the bitline ports, the split of the
+search's margin reads at SAE, and the row wordline's far-end peak and its
+fall through 0.9 VDD after SAE. Figures from runs of this commit's circuit
+(the five corners, and the ff, -40 C, 1.98 V crossing of benches/offline.toml),
+schematic parts:
 
-| Corner | split at the sense inputs, codes 0 to 7 (mV) | split at the bitline ports (mV) | lead minus fire, code 0 (ps) | sense split with the margin (mV) | first code whose reads pass | replica bitline above VDD (mV) | highest node above VDD (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 4, 24, 60, 99, 146, 184, 222, 261 | 24, 68, 122, 171, 216, 241, 266, 301 | 61 | -42, -21, 14, 54, 101, 139, 176, 215 | 1 | 70.8 | 89.8 |
-| ss | -2, 12, 48, 92, 143, 184, 230, 284 | 4, 48, 111, 171, 214, 232, 267, 332 | 96 | -41, -27, 9, 53, 104, 145, 190, 244 | 2 | 68.2 | 87.9 |
-| ff | 7, 24, 50, 77, 113, 143, 175, 202 | 34, 67, 107, 145, 187, 215, 240, 260 | 49 | -44, -27, -2, 26, 62, 92, 123, 150 | 1 | 69.4 | 92.3 |
-| sf | 1, 16, 44, 76, 116, 150, 184, 219 | 21, 65, 119, 170, 222, 254, 274, 300 | 62 | -41, -26, 2, 34, 73, 107, 142, 176 | 2 | 68.3 | 84.1 |
-| fs | 4, 24, 56, 90, 130, 157, 190, 222 | 20, 56, 98, 136, 166, 184, 210, 243 | 93 | -36, -16, 16, 51, 90, 118, 150, 182 | 1 | 70.4 | 88.6 |
+| Corner | split at the sense inputs, codes 0 to 7 (mV) | split at the bitline ports (mV) | sense split with the margin (mV) | first code whose reads pass | its margin split at SAE (mV) | lowest wordline peak (% VDD) | wordline falls after SAE, codes 1 to 7 (ps) | highest node above VDD (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8, 30, 62, 97, 139, 175, 214, 250 | 24, 57, 98, 138, 185, 225, 269, 309 | -56, -34, -1, 33, 75, 111, 150, 186 | 2 | -0.9 | 102.8 | -1, 133, 132, 132, 132, 132, 132 | 241 |
+| ss | 5, 32, 74, 120, 171, 217, 265, 308 | 20, 65, 121, 178, 242, 302, 364, 422 | -49, -22, 20, 65, 116, 163, 210, 253 | 2 | 19.5 | 104.0 | 196, 192, 191, 190, 190, 190, 191 | 162 |
+| ff | 5, 18, 38, 61, 91, 117, 147, 174 | 18, 40, 69, 98, 134, 163, 196, 226 | -68, -54, -34, -11, 19, 45, 75, 102 | 2 | -33.9 | 101.1 | -13, -0, 96, 95, 94, 94, 94 | 310 |
+| sf | -2, 6, 25, 53, 90, 127, 166, 204 | 4, 27, 66, 112, 167, 221, 281, 337 | -60, -53, -34, -6, 31, 68, 107, 145 | 3 | -6.0 | 102.6 | -36, -13, 172, 170, 170, 169, 169 | 142 |
+| fs | 16, 39, 69, 97, 132, 160, 191, 218 | 31, 60, 93, 123, 159, 189, 221, 250 | -40, -16, 14, 42, 76, 104, 135, 163 | 1 | -16.1 | 103.7 | 170, 170, 169, 170, 170, 171, 171 | 242 |
+| ff, -40 C, 1.98 V | 3, 14, 34, 58, 91, 120, 153, 184 | 15, 39, 71, 104, 145, 181, 220, 257 | -71, -59, -39, -15, 18, 47, 80, 110 | 3 | -15.0 | 101.4 | -18, -7, 85, 84, 84, 84, 84 | 290 |
 
-Code 0 fails its margin reads at every corner, by 36 to 44 mV at the sense
-inputs. But code 1 already reads both words right with the margin split at
--16 to -27 mV: the read mux turns off in the same stage that raises SAE, and
-the latch still sees its inputs, and the bitlines still developing, for a
-few tens of ps after SAE crosses VDD/2. The search therefore passes a code
-about one step early, and the held code leaves the sense inputs at about
-the margin plus one step (design failures, sense inputs behind their
-bitlines). The trim rows at tt: span of the mid code 71.8 % down and
-49.9 % up (limits 30 % each), monotonic. The highest probed node is 84.1 to
-92.3 mV above VDD, so node_over_vdd is met at every corner.
+Code 0 fails its margin reads at every corner. The wordline reaches 101 to
+104 % of VDD at every code, and from code 2 or 3 up it falls 84 (ff, cold)
+to 191 ps (ss) after SAE, four gates after RDONE through the cut. At codes
+1 and 2 at tt, ff, sf and the cold ff crossing SAE fires before the
+wordline has risen through 0.9 VDD (a negative figure is the time still to
+go), so wordline_after_sae is missed at those codes (signoff/pending). The
+margin read now judges the split at SAE at tt and sf within a few mV, but
+at ff the first passing code passes with -34 mV at SAE and at fs with -16
+mV, because the read selects and SAE do not track exactly across corners
+(design failures, sense inputs behind their bitlines). The trim rows at tt:
+span of the mid code 69.6 % down and 46.2 % up (limits 30 % each),
+monotonic. The highest probed node is 142 to 310 mV above VDD, the sense
+inputs kicked by the 3 um read pass pfets' turn-off, so node_over_vdd is
+missed (signoff/pending).
 
 The whole bench's search map, with the extracted slice in all eight bits
-(CI run of commit 97ac7ba):
+(CI run of commit 666de8a):
 
 | Corner | codes tried (F fails, P passes) | first passing code | held code | sense inputs, lowest and highest split over the 16 test reads (mV) | bitlines (mV) |
 |---|---|---|---|---|---|
-| tt | F, F, P | 2 | 3 | 57.6 to 69.4 | 124.9 to 142.0 |
-| ss | F, F, F, P | 3 | 4 | 63.7 to 80.0 | 89.7 to 126.0 |
-| ff | F, P | 1 | 2 | 33.5 to 44.8 | 106.4 to 116.5 |
-| sf | F, F, F, F, P | 4 | 5 | 69.3 to 83.3 | 105.4 to 141.5 |
-| fs | F, F, P | 2 | 3 | 50.8 to 58.6 | 94.0 to 107.8 |
+| tt | F, F, F, P | 3 | 4 | 84.7 to 99.0 | 162.1 to 179.9 |
+| ss | F, F, F, P | 3 | 4 | 104.9 to 118.2 | 237.2 to 259.9 |
+| ff | F, F, F, F, P | 4 | 5 | 73.6 to 88.4 | 142.7 to 156.2 |
+| sf | F, F, F, F, F, P | 5 | 6 | 92.8 to 111.1 | 290.9 to 318.4 |
+| fs | F, F, P | 2 | 3 | 60.9 to 68.9 | 99.8 to 108.1 |
 
-Code 0 fails at every corner and the search steps, but it stops one code
-earlier than the sense inputs' own split with the margin would allow, as
-the replica bench shows, and the held split at the sense inputs stays
-under 80 mV everywhere.
+Code 0 fails at every corner and the search steps, and no corner holds
+code 7. The split at both nodes is inside 80 to 250 mV at tt only (Results).
 
 ## Results
 
@@ -164,89 +170,100 @@ run writes its decks, logs and spec/table.md under build/ (the folder that
 | Row (limit) | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
 | function, whole.pass (1) | 1 | 1 | 1 | 1 | 1 | W, extracted slice |
-| read_access, slowest read (4.5 ns; 3.0 at tt) | 1.607 ns | 2.468 ns | 1.204 ns | 2.060 ns | 2.088 ns | W, extracted slice |
-| bitline_split at the sense inputs, lowest and highest (80 to 250 mV) | 57.6, 69.4 mV | 63.7, 80.0 mV | 33.5, 44.8 mV | 69.3, 83.3 mV | 50.8, 58.6 mV | W, extracted slice (missed) |
-| bitline_split at the read column's bitlines, lowest and highest (80 to 250 mV) | 124.9, 142.0 mV | 89.7, 126.0 mV | 106.4, 116.5 mV | 105.4, 141.5 mV | 94.0, 107.8 mV | W, extracted slice |
-| search: first passing code, held code | 2, 3 | 3, 4 | 1, 2 | 4, 5 | 2, 3 | W, extracted slice |
-| largest gap of zero and one means in a column, sense inputs and bitlines (no row; aim 3 mV) | 6.3, 4.0 mV | 5.1, 7.1 mV | 7.7, 5.5 mV | 5.2, 5.0 mV | 4.5, 2.7 mV | W, extracted slice |
-| read_energy at tt, reads that a read follows (4 pJ) | 4.53 to 4.92 pJ (mean 4.77, missed) | | | | | W, extracted slice |
-| write energy, a write that a read follows (no row) | 3.79, 4.11 pJ | | | | | W, extracted slice |
-| whole_bitline_over_vdd (100 mV) | 114.1 mV | 105.7 mV | 119.5 mV | 95.3 mV | 111.9 mV | W, extracted slice (missed) |
-| whole_sense_over_vdd (100 mV) | 105.8 mV | 103.4 mV | 114.0 mV | 95.3 mV | 101.6 mV | W, extracted slice (missed) |
-| whole_rbl_over_vdd (100 mV) | 62.9 mV | 59.8 mV | 63.5 mV | 54.9 mV | 61.9 mV | W, extracted slice |
-| whole_bitline_below_ground, lowest bitline (-100 mV) | -65.0 mV | -80.6 mV | -32.1 mV | -74.9 mV | -43.2 mV | W, extracted slice |
-| whole_sense_below_ground, lowest sense input (-100 mV) | 1221 mV | 1131 mV | 1344 mV | 1081 mV | 1152 mV | W, extracted slice |
-| whole_rbl_below_ground, lowest replica bitline (-100 mV) | -68.6 mV | -81.6 mV | -78.9 mV | -66.0 mV | -68.9 mV | W, extracted slice |
-| CLK pin, highest above VDD and lowest (no row) | 113.4, -96.9 mV | 175.8, -205.3 mV | 78.7, -31.9 mV | 141.9, -203.5 mV | 120.7, -61.0 mV | W, extracted slice |
-| sense_offset_sigma, 30 seeds (15 mV) | 8.69 mV | 8.95 mV | 8.94 mV | 9.05 mV | 8.87 mV | S, schematic |
+| read_access, slowest read (4.5 ns; 3.0 at tt) | 1.522 ns | 2.314 ns | 1.156 ns | 1.949 ns | 1.949 ns | W, extracted slice |
+| bitline_split at the sense inputs, lowest and highest (80 to 250 mV) | 84.7, 99.0 mV | 104.9, 118.2 mV | 73.6, 88.4 mV (missed) | 92.8, 111.1 mV | 60.9, 68.9 mV (missed) | W, extracted slice |
+| bitline_split at the read column's bitlines, lowest and highest (80 to 250 mV) | 162.1, 179.9 mV | 237.2, 259.9 mV (missed) | 142.7, 156.2 mV | 290.9, 318.4 mV (missed) | 99.8, 108.1 mV | W, extracted slice |
+| search: codes tried (F fails, P passes), held code | FFFP, 4 | FFFP, 4 | FFFFP, 5 | FFFFFP, 6 | FFP, 3 | W, extracted slice |
+| whole_wordline_peak, lowest far-end peak of a read (95 %) | 99.7 % | 100.4 % | 97.4 % | 96.7 % | 101.8 % | W, extracted slice |
+| whole_wordline_after_sae, shortest, codes 1 up (0 ps) | -5.4 ps (missed) | 158.6 ps | -16.9 ps (missed) | -40.7 ps (missed) | 149.5 ps | W, extracted slice |
+| largest gap of zero and one means in a column, sense inputs and bitlines (no row; aim 3 mV) | 5.0, 4.1 mV | 4.3, 4.9 mV | 6.1, 4.9 mV | 5.1, 4.2 mV | 3.9, 3.9 mV | W, extracted slice |
+| read_energy at tt, reads that a read follows (4 pJ) | 5.51 to 6.04 pJ (mean 5.80, missed) | | | | | W, extracted slice |
+| write energy, a write that a read follows (no row) | 4.12, 4.47 pJ | | | | | W, extracted slice |
+| whole_bitline_over_vdd (100 mV) | 196.3 mV | 139.8 mV | 228.3 mV | 138.4 mV | 187.8 mV | W, extracted slice (missed) |
+| whole_sense_over_vdd (100 mV) | 166.2 mV | 151.7 mV | 172.5 mV | 149.3 mV | 159.9 mV | W, extracted slice (missed) |
+| whole_rbl_over_vdd (100 mV) | 85.9 mV | 70.1 mV | 94.3 mV | 71.8 mV | 81.5 mV | W, extracted slice |
+| whole_bitline_below_ground, lowest bitline (-100 mV) | -51.4 mV | -58.6 mV | -32.8 mV | -50.3 mV | -37.5 mV | W, extracted slice |
+| whole_sense_below_ground, lowest sense input (-100 mV) | 1355 mV | 1216 mV | 1492 mV | 1176 mV | 1281 mV | W, extracted slice |
+| whole_rbl_below_ground, lowest replica bitline (-100 mV) | -104.6 mV (missed) | -81.7 mV | -118.7 mV (missed) | -66.1 mV | -69.1 mV | W, extracted slice |
+| CLK pin, highest above VDD and lowest (no row) | 113.4, -88.1 mV | 175.9, -205.3 mV | 79.0, -31.9 mV | 141.8, -224.9 mV | 120.7, -71.8 mV | W, extracted slice |
+| whole bench: accepted and rejected time points, CPU (no row) | 14,684, 4,404, 4,138 s | 15,520, 5,224, 4,390 s | 14,867, 4,043, 3,936 s | 16,885, 5,622, 4,664 s | 13,247, 4,108, 3,754 s | W, rusage |
+| sense_offset_sigma, 30 seeds (15 mV) | 9.28 mV | | | | | O, schematic |
 | read_snm (150 mV) | 406.5 mV | 379.7 mV | 376.7 mV | 331.3 mV | 403.7 mV | N, schematic |
-| trim_span_minus and plus, at tt (30 % each) | 71.8 %, 49.9 % | | | | | R, schematic parts |
+| trim_span_minus and plus, at tt (30 % each) | 69.6 %, 46.2 % | | | | | R, schematic parts |
 | trim_monotonic at tt, trim_code0_fails (1) | 1, 1 | 1 | 1 | 1 | 1 | R, schematic parts |
-| replica_bitline_over_vdd (100 mV) | 70.8 mV | 68.2 mV | 69.4 mV | 68.3 mV | 70.4 mV | R, schematic parts |
-| node_over_vdd (100 mV) | 89.8 mV | 87.9 mV | 92.3 mV | 84.1 mV | 88.6 mV | R, schematic parts |
+| wordline_peak, lowest over every code (95 %) | 102.8 % | 104.0 % | 101.1 % | 102.6 % | 103.7 % | R, schematic parts |
+| wordline_after_sae, codes 1 to 7 (0 ps) | -0.9 ps (missed) | 190.1 ps | -13.4 ps (missed) | -36.2 ps (missed) | 169.3 ps | R, schematic parts |
+| margin split at SAE of the first passing code (no row) | -0.9 mV | 19.5 mV | -33.9 mV | -6.0 mV | -16.1 mV | R, schematic parts |
+| replica_bitline_over_vdd (100 mV) | 88.4 mV | 74.1 mV | 98.7 mV | 76.2 mV | 86.3 mV | R, schematic parts |
+| node_over_vdd (100 mV) | 241.1 mV | 161.9 mV | 309.6 mV | 142.0 mV | 242.0 mV | R, schematic parts (missed) |
 | decoder_one_hot at tt (0) | 0 | | | | | D, schematic |
-| standby_leakage at ff, stretch (2 uA) | | | 3.59 uA (missed) | | | L, extracted slice |
+| standby_leakage at ff, stretch (2 uA) | | | 4.39 uA (missed) | | | L, extracted slice |
 | slice_function (0 failures) | 0 | 0 | 0 | 0 | 0 | B, extracted slice |
-| model_agreement, model.access_error_pct (15 %) | 4.74 % | 4.03 % | 4.39 % | 4.14 % | 5.18 % | M, model against extracted slice |
+| model_agreement, model.access_error_pct (15 %) | 4.75 % | 4.69 % | 4.65 % | 4.27 % | 5.50 % | M, model against extracted slice |
 | model_read_function, wrong bits in the model bench's macro reads (0) | 0 | 0 | 0 | 0 | 0 | M, extracted slice |
-| model_split, model_fit.split_mv (80 to 250 mV) | 91.6 mV | 83.4 mV | 98.8 mV | 91.7 mV | 63.5 mV (missed) | F, model |
+| model_split, model_fit.split_mv (80 to 250 mV) | 85.4 mV | 106.3 mV | 92.2 mV | 77.1 mV (missed) | 78.6 mV (missed) | F, model |
+| model_split_agreement, model_fit.split_error_pct (15 %) | 2.1 % | 9.4 % | 0.3 % | 12.0 % | 0.9 % | F, model against extracted slice |
 | logic_bench, logic_reset, logic_routed (0 each) | 0, 0, 0 | | | | | G, logic |
 | logic_setup_slack, logic_hold_slack (0 ns) | 2.243 ns, 0.244 ns | | | | | G, logic, worst of slow and fast |
 
-Every figure of W, R, D, L, M, F and G is from the CI run of commit
-97ac7ba in a fresh clone (below, run time), and S from `signoff sim
-signoff/issar.toml sa_offset --samples 30` on the same circuit. The
-whole bench's split is taken as SAE crosses VDD/2, signed by the expected
-bit, for all eight bits of the 16 test reads, both at the read column's
-bitlines (column 2b + A4) and at the sense inputs; bitline_split needs
-both inside 80 to 250 mV. The sense inputs carry only 0.3 to 0.7 of the
-bitline split, and the search holds a code whose sense split is about the
-margin plus one step, so the row misses at every corner (design failures,
-sense inputs behind their bitlines). Access is from CLK at VDD/2 to the
-last changing Q at VDD/2. Read energy is judged on the 13 test reads whose
-next operation is a read, with the address and every Q changing; the read
-before a write no longer pays for that write's data set-up. The node rows
-run from the first rising clock edge, over the search as well as the test.
-The high bitline and the sense inputs are kicked above VDD by the read
-pass pfets' turn-off at SAE (design failures, sense inputs above VDD);
-through writes and idle cycles the sense inputs now stay at VDD. The zero
-and one means of each column differ by 2.7 to 7.7 mV, against the aim of
-3 mV; the slice's couplings to SBL and SBLB now match within 0.013 fF
-(layout), so most of what is left is the bitlines' own development.
+Every figure of W, R, D, L, M, F, N, O and G is from the CI run of commit
+666de8a in a fresh clone (below, run time). O now runs at tt only, as the
+configuration asks; the other corners' offset was last measured on the
+previous cut (8.95 to 9.05 mV). The whole bench's split is taken as SAE
+crosses VDD/2, signed by the expected bit, for all eight bits of the 16
+test reads, both at the read column's bitlines (column 2b + A4) and at the
+sense inputs; bitline_split needs both inside 80 to 250 mV. It is met at
+tt, where the replica now sets the split: the search held code 4 and every
+bit read 84.7 to 99.0 mV at the sense inputs and 162.1 to 179.9 mV at the
+bitlines. Elsewhere it misses on one side of the window. The read mux
+turns off as SAE crosses VDD/2, so the sense inputs carry only 0.35 (sf)
+to 0.6 (fs) of the bitline split, and the held split lies between the
+margin plus one and plus two steps; ss and sf go over 250 mV at the
+bitlines, ff and fs stay under 80 mV at the sense inputs (design failures,
+sense inputs behind their bitlines). The wordline peaks at 96.7 to
+101.8 % of VDD on every read, and on the test reads it falls 78 (ff) to
+163 ps (ss) after SAE; on the search's reads at codes 1 and 2 at tt, ff
+and sf SAE still fires 3 to 41 ps before it reaches 0.9 VDD (design failures, wordline behind
+SAE at the lowest codes). Access is from CLK at VDD/2 to the last changing
+Q at VDD/2. Read energy is judged on the 13 test reads whose next
+operation is a read, with the address and every Q changing. The node rows
+run from the first rising clock edge, over the search as well as the test;
+the high bitline and the sense inputs are lifted by PRE_B's release and
+kicked by the 3 um read pass pfets' turn-off at SAE, and the replica
+bitline goes just under -100 mV at tt and ff on the search's code 0 reads.
 Every missed row, and every row and part not built or rerun yet, stands on
 signoff/pending with its reason; doc/failures.rst gives the cause of each
 miss.
 
 Runs: W is `signoff sim signoff/issar.toml whole --corner C`, R `replica`,
-S `sa_offset --samples 30`, N `snm`, L `leakage`, D `decoder`, M `model`,
-F `model_fit`, G `logic_bench`, `logic_reset` and `logic_flow`, E
+O `sa_offset`, N `snm`, L `leakage`, D `decoder`, M `model`, F
+`model_fit`, G `logic_bench`, `logic_reset` and `logic_flow`, E
 `signoff sim benches/offline.toml energy --corner tt` (make energy) and B
 `signoff run signoff/bitslice.toml`.
 
 Read energy by block group at tt, from the split-supply energy bench (E,
-two writes then reads of rows 0 and 5 at code 5, averaged over the three
-reads that toggle every Q):
+two writes then reads of rows 0 and 5, averaged over the three reads that
+toggle every Q):
 
-| Block group | before this cut, extracted slice (pJ) | this cut, first try (pJ) | this cut (pJ) |
+| Block group | before the last cut (pJ) | the last cut, code 5 (pJ) | this cut, code 3 (pJ) |
 |---|---|---|---|
-| timing control | 1.80 | 1.25 | 1.57 |
-| slices (precharge, mux, write driver, sense amplifier, Q driver, margin) | 2.50 | 1.82 | 1.96 |
-| replica column | 0.44 | 0.44 | 0.45 |
-| row decoder and wordlines | 0.37 | 0.66 | 0.73 |
+| timing control | 1.80 | 1.57 | 1.81 |
+| slices (precharge, mux, write driver, sense amplifier, Q driver, margin) | 2.50 | 1.96 | 2.23 |
+| replica column | 0.44 | 0.45 | 0.39 |
+| row decoder and wordlines | 0.37 | 0.73 | 1.07 |
 | input latches | 0.05 | 0.05 | 0.05 |
 | cell array | 0.00 | 0.00 | 0.00 |
-| total | 5.16 | 4.23 | 4.77 |
+| total | 5.16 | 4.77 | 5.55 |
 
-Every column is the same bench with the extracted slice (`make energy`,
-about 520 s of CPU now). Access on the same reads is 1.65 ns. The first try
-of this cut left the read mux on and had a 1 um cross pair; it failed the
-search and the offset (design failures, read mux left on, sense amplifier
-slimmed too far). The decoder now switches an upper and a lower predecode
-line, the cut's ARMED copy and the cut itself on every read, which costs
-0.36 pJ more than WLEN into sixteen row gates did, and control is 0.23 pJ
-lighter for the smaller WLEN driver, less the sense-input precharge on
-PRE_B and the read selects that switch from sae1. The whole bench's own
-figure at tt is in the results above.
+Every column is the same bench with the extracted slice (`make energy`).
+Access on the same reads is 1.52 ns. This cut costs 0.78 pJ more than the
+last one. The wordline now stays up through SAE and falls about 130 ps
+after it at tt, so the bitlines of all 16 columns run on (slices); the
+predecode lines carry their wire, the upper lines' drivers are twice as
+wide and the cut has its own driver (decoder); and the read selects drive
+3 um pass pfets through 16 um pfets, and PRE_B's pfets are twice as wide
+(control). Read energy stays on the pending list (design failures, read
+energy over its limit).
 
 ISSAR has no feedback amplifier and no self-biased block (the sense
 amplifier is a clocked StrongARM latch and every reference is a logic
@@ -300,7 +317,8 @@ and split_error_pct, its distance from the macro's split at that code
 (interpolated between the fit's read codes), for project row
 model_split_agreement (at most 15 %). The planted fault that unwires eight
 of the nine replica cells fails model_split (763.8 mV at tt in a scratch
-run of the patched copy), so it reruns only model_fit at each corner.
+run of the patched copy, one step before this commit's trim loads), so it
+reruns only model_fit at each corner.
 `make model-params` writes the fitted parameters into model/params and the
 figures into doc/model_bench.csv (schematic control and replica, extracted
 slice; runs of `signoff sim -j 1 signoff/issar.toml model --corner C` on
@@ -416,19 +434,19 @@ gone.
 | Figure (extracted slice, B) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | slice.failures (limit 0) | 0 | 0 | 0 | 0 | 0 |
-| smallest bitline split at SAE, slice.split_mv (mV) | 686 | 432 | 906 | 602 | 366 |
-| BL0 capacitance, slice.bitline_ff (fF) | 16.3 | 16.8 | 15.8 | 15.6 | 17.2 |
-| search margin, slice.margin_mv (mV) | 41.7 | 37.4 | 46.9 | 40.8 | 35.5 |
+| smallest bitline split at SAE, slice.split_mv (mV) | 527 | 336 | 690 | 482 | 278 |
+| BL0 capacitance, slice.bitline_ff (fF) | 17.7 | 18.2 | 17.2 | 17.0 | 18.6 |
+| search margin, slice.margin_mv (mV) | 55.4 | 48.7 | 62.7 | 53.4 | 47.7 |
 
-The search margin fell by about a third from the former slice's 52 to 68
-mV, because the kick lines no longer run beside the sense lines (0.08 fF
-of wire coupling against about 0.5 fF); the couplers now give about the 45
-mV that spice/margin.spice's comment expects.
+These are from the CI run of commit 666de8a, with the 3 um read pass pfets
+and 2.4 um couplers (SIGNOFF PASS bitslice).
 
-The extracted bitline is 15.6 to 17.3 fF, above the schematic estimate of
-12 to 16 fF at ss and fs. The replica's bitline wire in the top level is set
-from it: 16.3 fF at tt less the 7.1 fF that the slice's devices give on the
-schematic, 9 fF.
+The 2.4 um couplers give 47.7 to 62.7 mV of search margin, against 35.5
+to 46.9 mV with the former 1.4 um ones; the honest margin read needs
+about 50 to 60 mV (Trim). The wider read pass pfets put 1 to 1.4 fF more
+on each bitline, now 17.0 to 18.6 fF. The replica's bitline wire in the top
+level is still set from the former extraction: 16.3 fF at tt less the 7.1
+fF that the slice's devices give on the schematic, 9 fF.
 
 ![bitslice layout](doc/bitslice_layout.png)
 
@@ -452,7 +470,7 @@ built yet.
 | `make logic-bench` | the trim search around the model at the five corners' parameters, self-checking |
 | `make model-params` | the model bench at the five corners, into model/params and doc/model_bench.csv, outside CI |
 | `make model-mc` | the Monte Carlo of the search on the model, 1,000 parts a corner, into doc/model_mc.csv, outside CI |
-| `make trim-conditions` | code 3 read on the macro at tt and at the tt process's supply and temperature extremes (benches/offline.toml held_code_read), outside CI |
+| `make trim-conditions` | code 4 read on the macro at tt and at the tt process's supply and temperature extremes (benches/offline.toml held_code_read), outside CI |
 | `make plots` | the datasheet's plots in doc/, from the committed model parameters and results |
 | `make logic-reset` | the trim search's reset test in Icarus, which counts unknown outputs after reset |
 | `make logic-flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
@@ -472,32 +490,31 @@ includes the macro's configuration and adds the crossing corners.
 
 The whole bench is the long run: the trim search, then eight words
 written and read as checkerboard and inverse at 50 MHz, on about 2,800
-transistors and 6,400 capacitors. With the extracted slice it took, in CPU
-(user plus sys, `/usr/bin/time -v signoff sim -j 1 signoff/issar.toml whole
---corner C`, six macro runs at once on the 8-core machine, on the circuit
-one step before commit 97ac7ba, whose read selects still turned off from
-sael):
+transistors and 6,400 capacitors. It now runs `rusage all` and prints its
+time points and CPU (whole.time_points, rejected_points, cpu_s). In the CI
+run of commit 666de8a, five macro runs and the model and replica benches
+at once on the 8-core machine:
 
-| tt | ss | ff | sf | fs |
-|---|---|---|---|---|
-| 2,666 s | 3,119 s | 2,553 s | not measured (stopped) | 2,581 s |
+| | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| accepted time points | 14,684 | 15,520 | 14,867 | 16,885 | 13,247 |
+| rejected time points | 4,404 | 5,224 | 4,043 | 5,622 | 4,108 |
+| CPU, ngspice's total analysis time (s) | 4,138 | 4,390 | 3,936 | 4,664 | 3,754 |
 
-That is about twice the 1,326 to 1,525 s of the circuit before this cut,
-and far over the aim of 15 minutes a corner. The tables hold 13,000 to
-13,700 accepted time points over 905 ns, against about 11,300 over 825 ns
-in a run of this cut's first try, so the step count grew by about a fifth
-and most of the rise is in the time per point; where it goes is not
-measured yet. `/usr/bin/time -v .ci/run` in a fresh clone of commit 97ac7ba beside a
-copy of the shared documents, with an empty HOME, took 1 h 11 min of wall
-time on the 8-core machine and 364 minutes of CPU (21,688 s user, 136 s
-sys), against the 150 minutes that would let a 2-core machine finish
-inside CI's 120; two other simulations of this work shared the machine for
-part of it. Both misses
-stand on signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time
-of the whole bench) gives what was done to the deck before and the levers
-tried then. The planted fault on the replica cells now reruns only the
-model's fit and search (model_fit, about 1 minute of CPU a corner), not the
-macro read, which saves about 8 minutes of CI CPU.
+The same tt deck of the previous cut and of the one before it took 3,137
+and 3,249 s of CPU side by side on this machine, against 1,326 to 1,525 s
+on the machine behind the older figures, so most of the rise since then is
+the machine; this cut's searches try one to three more codes than the last
+cut's, which adds about 1,000 to 2,000 time points. `/usr/bin/time -v
+.ci/run` in a fresh clone of commit 666de8a beside a copy of the shared
+documents, with an empty HOME, took 1 h 31 min of wall time and 475
+minutes of CPU (28,293 s user, 211 s sys), against the 150 minutes that
+would let a 2-core machine finish inside CI's 120; an offline whole bench
+at ff, -40 C, 1.98 V shared the machine. The model bench's fit now reads
+the macro, so model_fit, model and the planted fault on the replica cells
+take about 4.5 to 6 minutes of CPU a corner each. Both misses stand on
+signoff/pending (whole_bench_cpu); doc/design_notes.rst (run time of the
+whole bench) gives the levers tried before.
 
 ## Repository
 

@@ -43,7 +43,7 @@ couplers and a StrongARM sense amplifier with its output latch.
 | A0 to A4 | in | A0 to A3 row, A4 column |
 | D0 to D7 | in | write data; on a margin read, the expected word |
 | TRIM0 to TRIM2 | in | replica code, static; 0 is the shortest SAE delay |
-| MARGIN | in | 1 only during the trim search: each bit reads against about 50 to 70 mV |
+| MARGIN | in | 1 only during the trim search: each bit reads against about 47 to 62 mV at SAE |
 | Q0 to Q7 | out | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -57,8 +57,8 @@ with a 50 % duty cycle; a shorter cycle has not been run.
 
 | Parameter | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| Read access, CLK to last Q at VDD/2, at the held code (ns) | 1.607 | 2.468 | 1.204 | 2.060 | 2.088 | W, extracted slice |
-| Read access, model at its held code (ns) | 1.549 | 2.383 | 1.173 | 1.986 | 1.968 | M, model |
+| Read access, CLK to last Q at VDD/2, at the held code (ns) | 1.522 | 2.314 | 1.156 | 1.949 | 1.949 | W, extracted slice |
+| Read access, model at its held code (ns) | 1.441 | 2.221 | 1.104 | 1.853 | 1.845 | M, model |
 | Set-up of CE to CLK rising (ns) | | 0.170 | 0.071 | | | S, extracted slice |
 | Set-up of WE (ns) | | -0.435 | -0.244 | | | S, extracted slice |
 | Set-up of A0 to A4 (ns) | | -0.542 | -0.305 | | | S, extracted slice |
@@ -66,8 +66,8 @@ with a 50 % duty cycle; a shorter cycle has not been run.
 | Hold of CE, WE, MARGIN, A, D | until CLK falls | | | | | interface rule, as the whole bench drives them; the shortest hold was not measured |
 | Cycle time | 20 ns tested | | | | | W |
 
-The set-up figures are from the circuit before this cut's wordline cut
-and read selects and have not been rerun (signoff/pending, setup_time). A
+The set-up figures are from the circuit before the last two cuts and have
+not been rerun (signoff/pending, setup_time). A
 negative set-up means the input may still change shortly after CLK
 rises, because A, D and WE are caught only when precharge turns off, a few
 gates after the clock. The specification's limit on access is 4.5 ns at
@@ -77,26 +77,27 @@ every corner, and its stretch goal 3.0 ns at tt.
 
 | Parameter | tt | ss | ff | sf | fs | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Split at SAE, read column's bitlines, lowest of 16 test reads (mV) | 124.9 | 89.7 | 106.4 | 105.4 | 94.0 | 80 to 250 | W, extracted slice |
-| Split at SAE, read column's bitlines, highest (mV) | 142.0 | 126.0 | 116.5 | 141.5 | 107.8 | 80 to 250 | W, extracted slice |
-| Split at SAE, sense inputs, lowest (mV) | 57.6 | 63.7 | 33.5 | 69.3 | 50.8 | 80 to 250 (missed) | W, extracted slice |
-| Split at SAE, sense inputs, highest (mV) | 69.4 | 80.0 | 44.8 | 83.3 | 58.6 | 80 to 250 | W, extracted slice |
-| Bitline split, model at its held code (mV) | 91.6 | 83.4 | 98.8 | 91.7 | 63.5 | 80 to 250 | F, model |
-| Read energy, one 8-bit read that a read follows (pJ) | 4.53 to 4.92, mean 4.77 | | | | | 4 (missed) | W, extracted slice |
-| Write energy, a write that a read follows (pJ) | 3.79, 4.11 | | | | | | W, extracted slice |
-| Highest bitline above VDD, whole run (mV) | 114.1 | 105.7 | 119.5 | 95.3 | 111.9 | 100 (missed) | W, extracted slice |
-| Highest sense input above VDD, whole run (mV) | 105.8 | 103.4 | 114.0 | 95.3 | 101.6 | 100 (missed) | W, extracted slice |
-| Standby leakage of the macro (uA) | | | 3.59 | | | 2, stretch (missed) | L, extracted slice |
-| Sense amplifier offset sigma, 30 seeds (mV) | 8.69 | 8.95 | 8.94 | 9.05 | 8.87 | 15 | O, schematic |
+| Split at SAE, read column's bitlines, lowest of 16 test reads (mV) | 162.1 | 237.2 | 142.7 | 290.9 | 99.8 | 80 to 250 | W, extracted slice |
+| Split at SAE, read column's bitlines, highest (mV) | 179.9 | 259.9 | 156.2 | 318.4 | 108.1 | 80 to 250 (missed at ss, sf) | W, extracted slice |
+| Split at SAE, sense inputs, lowest (mV) | 84.7 | 104.9 | 73.6 | 92.8 | 60.9 | 80 to 250 (missed at ff, fs) | W, extracted slice |
+| Split at SAE, sense inputs, highest (mV) | 99.0 | 118.2 | 88.4 | 111.1 | 68.9 | 80 to 250 | W, extracted slice |
+| Split at SAE, model at its held code (mV) | 85.4 | 106.3 | 92.2 | 77.1 | 78.6 | 80 to 250 | F, model |
+| Read energy, one 8-bit read that a read follows (pJ) | 5.51 to 6.04, mean 5.80 | | | | | 4 (missed) | W, extracted slice |
+| Write energy, a write that a read follows (pJ) | 4.12, 4.47 | | | | | | W, extracted slice |
+| Highest bitline above VDD, whole run (mV) | 196.3 | 139.8 | 228.3 | 138.4 | 187.8 | 100 (missed) | W, extracted slice |
+| Highest sense input above VDD, whole run (mV) | 166.2 | 151.7 | 172.5 | 149.3 | 159.9 | 100 (missed) | W, extracted slice |
+| Standby leakage of the macro (uA) | | | 4.39 | | | 2, stretch (missed) | L, extracted slice |
+| Sense amplifier offset sigma, 30 seeds (mV) | 9.28 | | | | | 15 | O, schematic |
 | Cell read static noise margin (mV) | 406.5 | 379.7 | 376.7 | 331.3 | 403.7 | 150 | N, schematic |
-| Search margin at the sense inputs (mV) | 41.7 | 37.4 | 46.9 | 40.8 | 35.5 | | B, extracted slice |
+| Search margin at the sense inputs (mV) | 55.4 | 48.7 | 62.7 | 53.4 | 47.7 | | B, extracted slice |
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high resistors and
 capacitors), ff (1.98 V, 85 C, low ones), sf (1.62 V, -40 C) and fs
-(1.62 V, 85 C). The split at the sense inputs, read energy, the nodes'
-highest points above VDD and standby leakage miss their limits; each is
-recorded in doc/failures.rst and stands open on signoff/pending. The
-bitline and sense-input figures are from the CI run of commit 97ac7ba.
+(1.62 V, 85 C). The split at one node or the other at every corner but
+tt, read energy, the nodes' highest points above VDD and standby leakage
+miss their limits; each is recorded in doc/failures.rst and stands open on
+signoff/pending. W, L, O, N, F, M and B are from the CI run of commit
+666de8a.
 
 Read energy by block at tt, from the split-supply energy bench (E):
 
@@ -153,9 +154,8 @@ The guard code keeps the split between the margin plus one and plus two
 code steps. A code found at one supply and temperature must still read at
 the others that the part will see. `make trim-conditions` reads the macro
 at the tt process's extremes (-40 and 85 C, 1.62 and 1.98 V) at the code
-that the search holds at tt; it last ran on the circuit before the wordline
-cut and the new replica stop, and has not run on this circuit, so no
-figure is given here (signoff/pending, trim_conditions). At each of the
+that the search holds at tt; it has not run on this circuit, so no figure
+is given here (signoff/pending, trim_conditions). At each of the
 five corners the search itself runs at that corner's own supply and
 temperature in the whole bench.
 
@@ -166,9 +166,15 @@ each supply:
 
 ## Monte Carlo of the search
 
+This section, its table and the histogram are from the previous circuit,
+whose wordline was cut before SAE, and its model; `make model-mc` has not
+run on the refitted model of the replica-timed circuit, and the comparison
+at equal margin that the trimmed macro now needs (every trimmed part's
+weakest bit also at 80 mV or more) is not built yet (signoff/pending,
+monte_carlo).
+
 `make model-mc` runs the search on the model at 1,000 parts a corner with
-fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs), on the model
-parameters fitted to this circuit. Each part draws its eight
+fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs). Each part draws its eight
 sense-amplifier offsets from the sigma of 30 seeds of the sa_offset bench,
 its replica current from the replica_mismatch bench's spread of the replica
 delay, and a read current for every cell of the array from the same
@@ -207,7 +213,7 @@ and gives less margin than a fixed design sized for the same yield.
 
 The bitslice is drawn (layout/bitslice.tcl) and signed off with DRC, LVS
 and capacitance extraction (`signoff run signoff/bitslice.toml`). It is
-12.0 um by 90.5 um (1,085 um2), with its four bitlines at full array
+12.0 um by 92.0 um (1,103 um2), with its four bitlines at full array
 length in metal2.
 
 ![bitslice layout](bitslice_layout.png)
