@@ -154,8 +154,21 @@ The guard code keeps the split between the margin plus one and plus two
 code steps. A code found at one supply and temperature must still read at
 the others that the part will see. `make trim-conditions` reads the macro
 at the tt process's extremes (-40 and 85 C, 1.62 and 1.98 V) at the code
-that the search holds at tt; it has not run on this circuit, so no figure
-is given here (signoff/pending, trim_conditions). At each of the
+that the search holds at tt, now code 4 (runs of `make trim-conditions`
+on commit d74d724, macro with the extracted slice, two reads of 0xFF and
+0x00):
+
+| Condition | access (ns) | lowest split at the sense inputs (mV) | mean (mV) | wrong bits |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.544 | 76.9 | 83.7 | 0 |
+| tt, 1.80 V, -40 C | 1.510 | 73.1 | 79.7 | 0 |
+| tt, 1.80 V, 85 C | 1.587 | 72.8 | 77.3 | 0 |
+| tt, 1.62 V, 25 C | 1.907 | 66.4 | 72.6 | 0 |
+| tt, 1.98 V, 25 C | 1.318 | 83.7 | 91.4 | 0 |
+
+Every condition reads both words right with the code found at 1.80 V and
+25 C, but the sense inputs' split drops to 66 to 73 mV at low supply and at
+either end of the temperature range, under the specification's 80 mV. At each of the
 five corners the search itself runs at that corner's own supply and
 temperature in the whole bench.
 
