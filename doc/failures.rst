@@ -352,10 +352,33 @@ it falls fastest, against -81.6 mV at worst before this cut (CI run of
 commit 666de8a). RDONE now also drives the fire NAND2 and the cut's two
 inverters, so the detector trips later and the replica wordline's stop and
 the clamp, one gate after RDONE, arrive with the bitline closer to ground.
-The replica bench's own lowest point stays above -80 mV, because its RDONE
-carries a lighter load. What is left to try: the stop taken from the
+Scratch runs of the replica bench's deck gave -79 mV at ff, code 0, with
+RDONE on the same gates, so the whole bench's extra undershoot is not
+explained yet. What is left to try: the stop taken from the
 detector's own output before RDONE's load, or a buffer between the
 detector and RDONE's other loads.
+
+Sense inputs kicked further above VDD by the wider pass pfets (open)
+-------------------------------------------------------------------
+The 3 um read pass pfets turn off with a 16 um select driver at SAE, and
+their gate charge lifts the isolated sense inputs: the replica bench's
+highest node is 142 (sf) to 310 mV (ff) above VDD, against 84 to 92 mV
+with the 1.5 um pass pfets, and in the whole bench at tt SBL0 reaches
+1.96 V just before SAE on a read of row 0 (CI run of commit 666de8a).
+node_over_vdd, met before this cut, now misses. What is left to try: a
+half-width dummy on each sense input driven by the select's complement, so
+the turn-off charge cancels.
+
+Bitlines running on after SAE (open)
+------------------------------------
+The cut reaches the wordline four gates after RDONE and lands 110 to
+150 ps after SAE at tt, so the cells go on discharging the bitlines of all
+16 columns after the latch has decided: in the whole bench at tt a bitline
+of column 0 falls to 0.97 V on a read of row 0, a swing of about 830 mV
+where sensing used under 200 mV (CI run of commit 666de8a). That is most
+of this cut's rise in the slices' energy. What is left to try: a cut from
+the fire path's own NAND2, one gate after RDONE, with the dummy line's
+guard, so the wordline falls within a gate or two of SAE.
 
 Read energy over its limit (open)
 ---------------------------------

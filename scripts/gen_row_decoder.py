@@ -18,6 +18,8 @@ UPPER_LINE = (2.0, 4.0)
 LOWER_NAND = (0.6, 0.84)
 LOWER_LINE = ([4.0, 1.0], 3.0)
 CUT_NAND = (2.0, 2.0)
+# CUT drives the four lower NOR2s' 4 um nfets and 3 um pfets and its wire,
+# about 40 fF, and must rise within a gate delay
 RDONE_INVERTER = (0.84, 1.68)
 RDONE_DRIVER = (2.0, 4.0)
 CUT_DRIVER = (3.0, 10.0)

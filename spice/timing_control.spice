@@ -17,6 +17,7 @@ XMCG1N clki_b clkbuf ncg VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMCG2N ncg ce_l VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMCG1P clki_b clkbuf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMCG2P clki_b ce_l VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* clki: the fire NAND2, its copy and the write enable, about 10 fF
 XMCI1N clki clki_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XMCI1P clki clki_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0
 
@@ -162,7 +163,8 @@ XMMG1N mrg_b mgd2 nmg VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMMG2N nmg MARGIN_L VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMMG1P mrg_b mgd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMMG2P mrg_b MARGIN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-* MRG: sixteen kick-gate inputs and the wire, about 35 fF
+* MRG: sixteen kick-gate inputs and the wire, about 35 fF; 4 um so the kick
+* is complete at the last slice before the wordline rises
 XMMGON MRG mrg_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.6 ps=3.6
 XMMGOP MRG mrg_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 .ends

@@ -216,8 +216,8 @@ sense inputs; bitline_split needs both inside 80 to 250 mV. It is met at
 tt, where the replica now sets the split: the search held code 4 and every
 bit read 84.7 to 99.0 mV at the sense inputs and 162.1 to 179.9 mV at the
 bitlines. Elsewhere it misses on one side of the window. The read mux
-turns off as SAE crosses VDD/2, so the sense inputs carry only 0.35 (sf)
-to 0.6 (fs) of the bitline split, and the held split lies between the
+turns off as SAE crosses VDD/2, so the sense inputs carry only 0.32 (sf)
+to 0.61 (fs) of the bitline split, and the held split lies between the
 margin plus one and plus two steps; ss and sf go over 250 mV at the
 bitlines, ff and fs stay under 80 mV at the sense inputs (design failures,
 sense inputs behind their bitlines). The wordline peaks at 96.7 to
@@ -231,6 +231,9 @@ run from the first rising clock edge, over the search as well as the test;
 the high bitline and the sense inputs are lifted by PRE_B's release and
 kicked by the 3 um read pass pfets' turn-off at SAE, and the replica
 bitline goes just under -100 mV at tt and ff on the search's code 0 reads.
+Because the wordline falls 110 to 150 ps after SAE at tt, the low bitline
+of every column runs on to about 0.97 V on a read (design failures,
+bitlines running on after SAE), which is charge that sensing does not use.
 Every missed row, and every row and part not built or rerun yet, stands on
 signoff/pending with its reason; doc/failures.rst gives the cause of each
 miss.
