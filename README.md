@@ -147,7 +147,13 @@ inputs kicked by the 3 um read pass pfets' turn-off, so node_over_vdd is
 missed (signoff/pending).
 
 The whole bench's search map, with the extracted slice in all eight bits
-(CI run of commit 666de8a):
+(CI run of commit 666de8a), follows. Each corner's search runs at that
+corner's own supply and temperature, as the specification's corner runs
+do. A part of the sf or ss process trimmed as the datasheet's trim
+procedure says, at 1.80 V and 25 C, holds a lower code, and at 1.62 V and
+-40 C that code leaves the sense inputs well under the 80 mV floor (about
+half of it at sf), with every bit still read right but the margin reads
+failing at sf.
 
 | Corner | codes tried (F fails, P passes) | first passing code | held code | sense inputs, lowest and highest split over the 16 test reads (mV) | bitlines (mV) |
 |---|---|---|---|---|---|
@@ -215,9 +221,14 @@ test reads, both at the read column's bitlines (column 2b + A4) and at the
 sense inputs; bitline_split needs both inside 80 to 250 mV. It is met at
 tt, where the replica now sets the split: the search held code 4 and every
 bit read 84.7 to 99.0 mV at the sense inputs and 162.1 to 179.9 mV at the
-bitlines. Elsewhere it misses on one side of the window. The read mux
-turns off as SAE crosses VDD/2, so the sense inputs carry only 0.32 (sf)
-to 0.61 (fs) of the bitline split, and the held split lies between the
+bitlines. Elsewhere it misses on one side of the window. These splits
+are at the code searched at each corner's own supply and temperature. With
+the code that the trim procedure finds at 1.80 V and 25 C, the sf and ss
+parts fall well under 80 mV at the sense inputs at 1.62 V and -40 C (about
+half of it at sf), though every bit still reads right, and the margin
+reads fail at sf. The read mux turns off as SAE crosses VDD/2, so the
+sense inputs carry only 0.32 (sf) to 0.61 (fs) of the bitline split, and
+the held split lies between the
 margin plus one and plus two steps; ss and sf go over 250 mV at the
 bitlines, ff and fs stay under 80 mV at the sense inputs (design failures,
 sense inputs behind their bitlines). The wordline peaks at 96.7 to

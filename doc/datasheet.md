@@ -93,11 +93,17 @@ every corner, and its stretch goal 3.0 ns at tt.
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high resistors and
 capacitors), ff (1.98 V, 85 C, low ones), sf (1.62 V, -40 C) and fs
-(1.62 V, 85 C). The split at one node or the other at every corner but
-tt, read energy, the nodes' highest points above VDD and standby leakage
-miss their limits; each is recorded in doc/failures.rst and stands open on
-signoff/pending. W, L, O, N, F, M and B are from the CI run of commit
-666de8a.
+(1.62 V, 85 C). Every split row is for the code that the search finds at
+that corner's own supply and temperature, and the whole bench held codes
+4, 4, 5, 6 and 3 at tt, ss, ff, sf and fs. A part of the sf or ss process
+trimmed as the trim procedure below says holds a lower code, and at 1.62 V
+and -40 C that code leaves the sense inputs well under the 80 mV floor
+(about half of it at sf). Every bit is still read right there, but the
+margin reads fail at sf. The split at one node or the other at every
+corner but tt, read energy, the nodes' highest points above VDD and
+standby leakage miss their limits; each is recorded in doc/failures.rst
+and stands open on signoff/pending. W, L, O, N, F, M and B are from the CI
+run of commit 666de8a.
 
 Read energy by block at tt, from the split-supply energy bench (E):
 
@@ -150,13 +156,13 @@ read at the model's held code:
 
 ![split against code](split_vs_code.png)
 
-The guard code keeps the split between the margin plus one and plus two
-code steps. A code found at one supply and temperature must still read at
-the others that the part will see. `make trim-conditions` reads the macro
-at the tt process's extremes (-40 and 85 C, 1.62 and 1.98 V) at the code
-that the search holds at tt, now code 4 (runs of `make trim-conditions`
-on commit d74d724, macro with the extracted slice, two reads of 0xFF and
-0x00):
+At the supply and temperature at which the search ran, the guard code
+keeps the split between the margin plus one and plus two code steps. A
+code found at one supply and temperature must still read at the others
+that the part will see. `make trim-conditions` reads the macro at the tt
+process's extremes (-40 and 85 C, 1.62 and 1.98 V) at the code that the
+search holds at tt, now code 4 (runs of `make trim-conditions` on commit
+d74d724, macro with the extracted slice, two reads of 0xFF and 0x00):
 
 | Condition | access (ns) | lowest split at the sense inputs (mV) | mean (mV) | wrong bits |
 |---|---|---|---|---|
@@ -167,10 +173,14 @@ on commit d74d724, macro with the extracted slice, two reads of 0xFF and
 | tt, 1.98 V, 25 C | 1.318 | 83.7 | 91.4 | 0 |
 
 Every condition reads both words right with the code found at 1.80 V and
-25 C, but the sense inputs' split drops to 66 to 73 mV at low supply and at
-either end of the temperature range, under the specification's 80 mV. At each of the
-five corners the search itself runs at that corner's own supply and
-temperature in the whole bench.
+25 C, but the sense inputs' split drops to 66 to 73 mV at low supply and
+at either end of the temperature range, under the specification's 80 mV.
+The table covers the tt process only, one extreme at a time. At the sf and
+ss corners (1.62 V, -40 C), the code found at 1.80 V and 25 C on the same
+process was seen failing the 80 mV floor at the sense inputs in scratch
+runs of the macro with the extracted slice (Electrical characteristics).
+At each of the five corners the search itself runs at that corner's own
+supply and temperature in the whole bench.
 
 Read access against supply, from the model, with the code searched at
 each supply:
@@ -186,7 +196,8 @@ at equal margin that the trimmed macro now needs (every trimmed part's
 weakest bit also at 80 mV or more) is not built yet (signoff/pending,
 monte_carlo).
 
-`make model-mc` runs the search on the model at 1,000 parts a corner with
+`make model-mc` runs the search on the model at 1,000 parts a corner, each
+part searched and read at that corner's own supply and temperature, with
 fixed seeds (20261 to 20265 for tt, ss, ff, sf, fs). Each part draws its eight
 sense-amplifier offsets from the sigma of 30 seeds of the sa_offset bench,
 its replica current from the replica_mismatch bench's spread of the replica
