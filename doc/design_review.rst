@@ -389,9 +389,9 @@ from the review of the wordline cut and the held split.
      - Row decoder_one_hot of the project's configuration, and the planted
        fault that miswires the upper predecoder, which it catches.
    * - D2
-     - Corner splits came from per-corner searches. A part trimmed at
-       1.80 V and 25 C holds a lower code at sf and ss, far under 80 mV at
-       the sense inputs.
+     - Documented corner splits used per-corner codes. An sf or ss part
+       trimmed at 1.80 V, 25 C holds a lower code, far under 80 mV at the
+       sense inputs.
      - Serious
-     - The documents say so.
-     - Pending, bitline_split.
+     - Documents say so.
+     - No bench yet; pending, bitline_split.

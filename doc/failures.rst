@@ -327,10 +327,16 @@ ratio] about 100 mV wide at ss, while the margin (47 to 62 mV) and the step
 sf and fs hold 60 to 77 mV at the sense inputs (model bench's macro reads,
 doc/model_bench.csv). The replica bench also shows the honesty varying by
 corner, since the read selects and SAE do not track exactly: the first
-passing code passes at -34 mV at ff and -16 mV at fs. What is left to try:
-a pass device whose turn-off is tied to SAE itself in each slice, or a
-StrongARM with an input pair on each column so that no pass device sits
-between the bitlines and the latch.
+passing code passes at -34 mV at ff and -16 mV at fs. Nor does the code
+track supply and temperature. The trim procedure searches at 1.80 V and
+25 C, and on the sf and ss processes that code leaves the sense inputs well
+under 80 mV at 1.62 V and -40 C (about half of it at sf), where the share
+of the bitline split that reaches them is smaller, with every bit read
+right but sf's margin reads failing (scratch runs of the macro with the
+extracted slice). What is left to try: a pass device whose turn-off is
+tied to SAE itself in each slice, or a StrongARM with an input pair on
+each column so that no pass device sits between the bitlines and the
+latch. The code's tracking of supply and temperature has no fix yet.
 
 Replica bitline still swings to ground (open)
 ---------------------------------------------
@@ -359,7 +365,7 @@ detector's own output before RDONE's load, or a buffer between the
 detector and RDONE's other loads.
 
 Sense inputs kicked further above VDD by the wider pass pfets (open)
--------------------------------------------------------------------
+--------------------------------------------------------------------
 The 3 um read pass pfets turn off with a 16 um select driver at SAE, and
 their gate charge lifts the isolated sense inputs: the replica bench's
 highest node is 142 (sf) to 310 mV (ff) above VDD, against 84 to 92 mV

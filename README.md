@@ -153,7 +153,8 @@ do. A part of the sf or ss process trimmed as the datasheet's trim
 procedure says, at 1.80 V and 25 C, holds a lower code, and at 1.62 V and
 -40 C that code leaves the sense inputs well under the 80 mV floor (about
 half of it at sf), with every bit still read right but the margin reads
-failing at sf.
+failing at sf (scratch runs of the macro, as no bench here holds that code
+at those corners).
 
 | Corner | codes tried (F fails, P passes) | first passing code | held code | sense inputs, lowest and highest split over the 16 test reads (mV) | bitlines (mV) |
 |---|---|---|---|---|---|
@@ -225,13 +226,13 @@ bitlines. Elsewhere it misses on one side of the window. These splits
 are at the code searched at each corner's own supply and temperature. With
 the code that the trim procedure finds at 1.80 V and 25 C, the sf and ss
 parts fall well under 80 mV at the sense inputs at 1.62 V and -40 C (about
-half of it at sf), though every bit still reads right, and the margin
-reads fail at sf. The read mux turns off as SAE crosses VDD/2, so the
-sense inputs carry only 0.32 (sf) to 0.61 (fs) of the bitline split, and
-the held split lies between the
-margin plus one and plus two steps; ss and sf go over 250 mV at the
-bitlines, ff and fs stay under 80 mV at the sense inputs (design failures,
-sense inputs behind their bitlines). The wordline peaks at 96.7 to
+half of it at sf, see Trim above), though every bit still reads right, and
+the margin reads fail at sf. The read mux turns off as SAE crosses
+VDD/2, so the sense inputs carry only 0.32 (sf) to 0.61 (fs) of the
+bitline split, and the held split lies between the margin plus one and
+plus two steps; ss and sf go over 250 mV at the bitlines, ff and fs stay
+under 80 mV at the sense inputs (design failures, sense inputs behind
+their bitlines). The wordline peaks at 96.7 to
 101.8 % of VDD on every read, and on the test reads it falls 78 (ff) to
 163 ps (ss) after SAE; on the search's reads at codes 1 and 2 at tt, ff
 and sf SAE still fires 3 to 41 ps before it reaches 0.9 VDD (design failures, wordline behind

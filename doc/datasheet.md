@@ -99,7 +99,9 @@ that corner's own supply and temperature, and the whole bench held codes
 trimmed as the trim procedure below says holds a lower code, and at 1.62 V
 and -40 C that code leaves the sense inputs well under the 80 mV floor
 (about half of it at sf). Every bit is still read right there, but the
-margin reads fail at sf. The split at one node or the other at every
+margin reads fail at sf. This comes from scratch runs of the macro with
+the extracted slice, since no bench of the project holds that code at
+those corners. The split at one node or the other at every
 corner but tt, read energy, the nodes' highest points above VDD and
 standby leakage miss their limits; each is recorded in doc/failures.rst
 and stands open on signoff/pending. W, L, O, N, F, M and B are from the CI
@@ -177,8 +179,8 @@ Every condition reads both words right with the code found at 1.80 V and
 at either end of the temperature range, under the specification's 80 mV.
 The table covers the tt process only, one extreme at a time. At the sf and
 ss corners (1.62 V, -40 C), the code found at 1.80 V and 25 C on the same
-process was seen failing the 80 mV floor at the sense inputs in scratch
-runs of the macro with the extracted slice (Electrical characteristics).
+process leaves the sense inputs under the 80 mV floor (Electrical
+characteristics).
 At each of the five corners the search itself runs at that corner's own
 supply and temperature in the whole bench.
 
